@@ -1,0 +1,29 @@
+BITRIM output error and power at one code
+.include $ROOT/benches/chain.inc
+
+.control
+save v(out) i(vdda) i(vddd) i(vrail)
+let period = 256 * 125n
+let first = warm
+let second = warm + period
+let stop = warm + 2 * period
+tran 1n $&stop
+meas tran out1 avg v(out) from=$&first to=$&second
+meas tran out2 avg v(out) from=$&second to=$&stop
+meas tran ia avg i(vdda) from=$&second to=$&stop
+meas tran id avg i(vddd) from=$&second to=$&stop
+meas tran ir avg i(vrail) from=$&second to=$&stop
+
+* SETTLING CHECK
+let lsb = rail / 256
+let drift = abs(out2 - out1) / lsb
+if drift > 0.02
+  echo "error: output moved $&drift LSB between the last two stream periods"
+else
+  let error_lsb = (out2 - target) / lsb
+  let analog_uw = -(ia * supply + ir * rail) * 1e6
+  let logic_uw = -id * supply * 1e6
+  print error_lsb analog_uw logic_uw
+end
+.endc
+.end

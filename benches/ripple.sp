@@ -1,0 +1,27 @@
+BITRIM output ripple over one stream period
+.include $ROOT/benches/chain.inc
+.param code=129
+
+.control
+save v(out)
+let period = 256 * 125n
+let first = warm
+let second = warm + period
+let stop = warm + 2 * period
+tran 1n $&stop
+meas tran out1 avg v(out) from=$&first to=$&second
+meas tran out2 avg v(out) from=$&second to=$&stop
+meas tran high max v(out) from=$&second to=$&stop
+meas tran low min v(out) from=$&second to=$&stop
+
+* SETTLING CHECK
+let lsb = rail / 256
+let drift = abs(out2 - out1) / lsb
+if drift > 0.02
+  echo "error: output moved $&drift LSB between the last two stream periods"
+else
+  let ripple_lsb = (high - low) / lsb
+  print ripple_lsb
+end
+.endc
+.end
