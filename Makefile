@@ -47,3 +47,17 @@ unit:
 
 signoff: all
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# RECORDED RUNS OUTSIDE CI
+.PHONY: driver-skew
+
+driver-skew: netlists
+	python3 benches/driver_skew.py build/driver_skew.txt
+
+# MAIN JOB
+CODE ?= 128
+
+.PHONY: run
+
+run: all
+	signoff sim signoff/bitrim.toml dc --corner tt --at code=$(CODE) --out build/run

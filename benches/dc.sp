@@ -7,7 +7,14 @@ let period = 256 * 125n
 let first = warm
 let second = warm + period
 let stop = warm + 2 * period
-tran 1n $&stop
+tran 1n $&stop 0 20n
+
+* RUN LENGTH
+let reached = time[length(time) - 1]
+if reached < stop - 1n
+  echo "error: the transient stopped at $&reached s"
+  quit 1
+end
 meas tran out1 avg v(out) from=$&first to=$&second
 meas tran out2 avg v(out) from=$&second to=$&stop
 meas tran ia avg i(vdda) from=$&second to=$&stop
@@ -20,10 +27,11 @@ let drift = abs(out2 - out1) / lsb
 if drift > 0.02
   echo "error: output moved $&drift LSB between the last two stream periods"
 else
+  let output_v = out2
   let error_lsb = (out2 - target) / lsb
   let analog_uw = -(ia * supply + ir * rail) * 1e6
   let logic_uw = -id * supply * 1e6
-  print error_lsb analog_uw logic_uw
+  print output_v error_lsb analog_uw logic_uw
 end
 .endc
 .end

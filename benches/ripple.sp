@@ -8,7 +8,14 @@ let period = 256 * 125n
 let first = warm
 let second = warm + period
 let stop = warm + 2 * period
-tran 1n $&stop
+tran 1n $&stop 0 20n
+
+* RUN LENGTH
+let reached = time[length(time) - 1]
+if reached < stop - 1n
+  echo "error: the transient stopped at $&reached s"
+  quit 1
+end
 meas tran out1 avg v(out) from=$&first to=$&second
 meas tran out2 avg v(out) from=$&second to=$&stop
 meas tran high max v(out) from=$&second to=$&stop

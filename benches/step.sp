@@ -7,7 +7,14 @@ BITRIM settling from code 32 to code 224
 save v(out)
 let period = 256 * 125n
 let stop = 381u
-tran 1n $&stop
+tran 1n $&stop 0 20n
+
+* RUN LENGTH
+let reached = time[length(time) - 1]
+if reached < stop - 1n
+  echo "error: the transient stopped at $&reached s"
+  quit 1
+end
 let start = stop - period
 meas tran settled avg v(out) from=$&start to=$&stop
 

@@ -7,7 +7,7 @@ from pathlib import Path
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
-from bitrim import trim  # noqa: E402
+from bitrim import readings, trim  # noqa: E402
 
 RUN = Path(os.environ["SIGNOFF_DIR"])
 HEADER = os.environ["SIGNOFF_HEADER"]
@@ -19,15 +19,19 @@ RAIL = float(os.environ["SIGNOFF_VRAIL"])
 TRIM_VDD, TRIM_TEMP = 1.2, 27.0
 VERIFY_CODES = (40, 128, 216)
 ENDS = [(vdd, temp) for vdd in (1.08, 1.32) for temp in (0.0, 70.0)]
-WARM, PERIOD = 4e-6, 256 * 125e-9
+WARM = 1e-6
 
-CONTROL = f"""
+# A reading averages the driver output over whole repeats of its stream, which
+# is the DC the ladder settles to, for at least 4 us, because the integration
+# error of single edges scatters a 250 ns average by up to 0.08 LSB.
+CONTROL = """
 .control
 save v(xdut.drv) v(xdut.lad) v(out)
-tran 1n {WARM + PERIOD:g}
-meas tran drive avg v(xdut.drv) from={WARM:g} to={WARM + PERIOD:g}
-meas tran offset avg v(out,xdut.lad) from={WARM:g} to={WARM + PERIOD:g}
-let reading = drive + offset
+tran 1n {stop:g} 0 20n
+meas tran drive avg v(xdut.drv) from={warm:g} to={stop:g}
+meas tran output avg v(out) from={warm:g} to={stop:g}
+meas tran input avg v(xdut.lad) from={warm:g} to={stop:g}
+let reading = drive + output - input
 print reading
 .endc
 """
@@ -59,20 +63,19 @@ def read(code, trim_word, vdd, temp):
         CHAIN,
         f".param vdd={vdd} code={code} trim={trim_word}",
         f".temp {temp}",
-        CONTROL,
+        CONTROL.format(warm=WARM, stop=WARM + readings.window(code, trim_word)),
         ".end",
         "",
     ]))
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=RUN, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (RUN / f"{name}.log").write_text(log)
-    temps = set(re.findall(r"Doing analysis at TEMP = (\S+)", log))
-    values = re.findall(r"(?m)^reading\s*=\s*(\S+)", log)
-    if done.returncode or re.search(r"(?im)^error|failed", log) or len(values) != 1:
-        raise SystemExit(f"trim: reading {name} failed, see {name}.log")
-    if [float(t) for t in temps] != [temp]:
-        raise SystemExit(f"trim: reading {name} ran at {sorted(temps)} C, not {temp:g} C")
-    return float(values[0])
+    if done.returncode:
+        raise SystemExit(f"trim: reading {name}: ngspice exited with {done.returncode}")
+    try:
+        return readings.reading(log, temp)
+    except readings.ReadingError as error:
+        raise SystemExit(f"trim: reading {name}: {error}, see {name}.log") from None
 
 
 def main():
@@ -93,19 +96,19 @@ def main():
 
     # VERIFY AT THE CORNER'S OWN SUPPLY AND TEMPERATURE
     own = {code: read(code, word, CORNER_VDD, CORNER_TEMP) for code in VERIFY_CODES}
-    verify = max((trim.error_lsb(volts, code, RAIL) for code, volts in own.items()), key=abs)
+    verify = readings.worst(trim.error_lsb(volts, code, RAIL) for code, volts in own.items())
 
     # CODE 128 AT THE ENDS
     ends = {}
     for vdd, temp in ENDS:
         same = abs(vdd - CORNER_VDD) < 1e-6 and abs(temp - CORNER_TEMP) < 1e-6
         ends[(vdd, temp)] = own[trim.TRIM_CODE] if same else read(trim.TRIM_CODE, word, vdd, temp)
-    error = max((trim.error_lsb(volts, trim.TRIM_CODE, RAIL) for volts in ends.values()), key=abs)
+    error = readings.worst(trim.error_lsb(volts, trim.TRIM_CODE, RAIL) for volts in ends.values())
 
     # The trimmed level at 27 C and 1.2 V lies on the line through the two nominal readings,
     # whose slope the routine has just checked, so it is computed rather than read again.
     nominal = base + word * (probe - base) / trim.PROBE_TRIM
-    drift = max(((volts - nominal) / lsb for volts in ends.values()), key=abs)
+    drift = readings.worst((volts - nominal) / lsb for volts in ends.values())
 
     print(f"trim_code = {word}")
     print(f"untrimmed_lsb = {trim.error_lsb(base, trim.TRIM_CODE, RAIL):.4f}")

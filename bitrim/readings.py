@@ -1,0 +1,45 @@
+"""Chain readings for the trim bench, taken from ngspice runs."""
+import math
+import re
+
+CODES = 256
+CLOCK = 125e-9
+SHORTEST = 4e-6
+
+
+class ReadingError(ValueError):
+    pass
+
+
+def window(code, trim_word, clock=CLOCK, shortest=SHORTEST):
+    """Whole stream repeats, at least `shortest` long, at the clamped code the modulator uses."""
+    level = min(max(code + trim_word, 0), CODES - 1)
+    repeat = CODES // math.gcd(level, CODES) * clock
+    return repeat * math.ceil(shortest / repeat - 1e-9)
+
+
+def worst(values):
+    """The signed value of largest magnitude."""
+    values = list(values)
+    if not values:
+        raise ReadingError("no values to judge")
+    return max(values, key=abs)
+
+
+def reading(log, temp):
+    """The one 'reading' an ngspice log prints, after checking that the run was clean."""
+    if re.search(r"(?im)^error|failed|aborted|too small", log):
+        raise ReadingError("the run reports an error")
+    temps = {float(t) for t in re.findall(r"Doing analysis at TEMP = (\S+)", log)}
+    if temps != {float(temp)}:
+        raise ReadingError(f"the run was at {sorted(temps)} C, not {temp:g} C")
+    values = re.findall(r"(?m)^reading\s*=\s*(\S+)\s*$", log)
+    if len(values) != 1:
+        raise ReadingError(f"{len(values)} readings printed, not one")
+    try:
+        value = float(values[0])
+    except ValueError:
+        raise ReadingError(f"cannot read '{values[0]}'") from None
+    if not math.isfinite(value):
+        raise ReadingError(f"reading is {values[0]}")
+    return value
