@@ -12,8 +12,7 @@
 .csparam supply={vdd}
 .csparam target={vrail * code / 256}
 
-* The chain benches limit the time step to 20 ns. Without the limit, gear and trapezoidal runs
-* stopped on a too-small time step near a clock edge in five of about twenty chain runs.
+* The chain benches limit the time step to 20 ns.
 
 * SUPPLIES
 vdda vdda 0 {vdd}
@@ -44,12 +43,12 @@ cload out 0 20p
 * k clocks, that node's ripple follows -(a_k - mean a) and the mean of a over one period is
 * (256 - g) / 2, where g = gcd(eff, 256) is the largest power of two dividing eff. Its offset is
 * then vrail T / tau1 (128 - eff + g / 2) / 256. Starting at the mean level instead excites the
-* ladder's slow 20 us mode by over a LSB, and the settling check fails at 32 us. tau1 is the
-* typical value, and the ladder's RC moves by 0.61 to 1.46 over the corners, so the benches
-* warm up for two stream periods before they measure.
+* ladder's slow mode (20 us at tt, about 29 us at ss_cold) by over a LSB. The ladder's RC moves
+* by 0.61 to 1.46 over the corners, so the benches warm up for two stream periods before they
+* measure, and tau1 is set near its ss_cold value, where that mode decays slowest.
 .param tclk=125n
-* tau1: R1 C1 of the ladder seen at its first node, from its 6.2 mV ripple at code 128, tt
-.param tau1=6.0u
+* tau1: R1 C1 at the first node is 6.0 us at tt, from its 6.2 mV ripple at code 128
+.param tau1=8.0u
 .param g={eff == 0 ? 256 : (eff - 2*floor(eff/2) > 0 ? 1 : (eff - 4*floor(eff/4) > 0 ? 2 : (eff - 8*floor(eff/8) > 0 ? 4
 + : (eff - 16*floor(eff/16) > 0 ? 8 : (eff - 32*floor(eff/32) > 0 ? 16 : (eff - 64*floor(eff/64) > 0 ? 32
 + : (eff - 128*floor(eff/128) > 0 ? 64 : 128)))))))}

@@ -55,7 +55,7 @@ let logic_current = 1
 meas tran logic_current avg vddd#branch from=230n to=480n
 
 * FIGURES
-if (rise_delay > 0) and (rise_delay < 2e-9) and (fall_delay > 0) and (fall_delay < 2e-9)
+if (rise_delay gt 0) and (rise_delay lt 2e-9) and (fall_delay gt 0) and (fall_delay lt 2e-9)
   let rise_ns = rise_delay*1e9
   let fall_ns = fall_delay*1e9
   let skew_ns = rise_ns - fall_ns
@@ -63,14 +63,14 @@ if (rise_delay > 0) and (rise_delay < 2e-9) and (fall_delay > 0) and (fall_delay
 else
   echo "error: no driver edge within 2 ns of the sampling clock edge"
 end
-if (up_current > 0) and (down_current < 0)
+if (up_current gt 0) and (down_current lt 0)
   let ron_up_ohm = 0.01/up_current
   let ron_down_ohm = -0.01/down_current
   print ron_up_ohm ron_down_ohm
 else
   echo "error: on-resistance current missing or of the wrong sign"
 end
-if logic_current < 0
+if logic_current lt 0
   let logic_uw = -logic_current*v(vddd)[0]*1e6
   print logic_uw
 else

@@ -12,7 +12,7 @@ tran 1n $&stop 0 20n
 
 * RUN LENGTH
 let reached = time[length(time) - 1]
-if reached < stop - 1n
+if reached lt stop - 1n
   echo "error: the transient stopped at $&reached s"
   quit 1
 end
@@ -24,7 +24,7 @@ meas tran low min v(out) from=$&second to=$&stop
 * SETTLING CHECK
 let lsb = rail / 256
 let drift = abs(out2 - out1) / lsb
-if drift > 0.02
+if drift gt 0.02
   echo "error: output moved $&drift LSB between the last two stream periods"
 else
   let ripple_lsb = (high - low) / lsb

@@ -11,7 +11,7 @@ tran 1n $&stop 0 20n
 
 * RUN LENGTH
 let reached = time[length(time) - 1]
-if reached < stop - 1n
+if reached lt stop - 1n
   echo "error: the transient stopped at $&reached s"
   quit 1
 end
@@ -20,7 +20,7 @@ meas tran settled avg v(out) from=$&start to=$&stop
 
 * LAST TIME OUTSIDE 1 LSB
 let lsb = rail / 256
-let outside = abs(v(out) - settled) > lsb
+let outside = abs(v(out) - settled) gt lsb
 let settle_us = (vecmax(time * outside) - change) * 1e6
 let final_lsb = (settled - rail * 224 / 256) / lsb
 print settle_us final_lsb

@@ -13,7 +13,7 @@ vreset rst_n 0 pwl(0 0 20n 0 21n {vdd})
 * COUNT OVER 256 CLOCKS
 .control
 save bit
-tran 1n 32.5u
+tran 1n 32.5u 0 20n
 meas tran area integ v(bit) from=100n to=32.1u
 let ones = area / (level * 125n)
 print ones

@@ -27,7 +27,7 @@ WARM = 1e-6
 CONTROL = """
 .control
 save v(xdut.drv) v(xdut.lad) v(out)
-tran 1n {stop:g} 0 20n
+tran 1n {stop:g} 0 {limit}
 meas tran drive avg v(xdut.drv) from={warm:g} to={stop:g}
 meas tran output avg v(out) from={warm:g} to={stop:g}
 meas tran input avg v(xdut.lad) from={warm:g} to={stop:g}
@@ -50,32 +50,52 @@ def inline(path):
 
 
 CHAIN = inline(ROOT / "benches" / "chain.inc")
+RETRIES = []
+ATTEMPTS = (("20n", "gear"), ("10n", "gear"), ("20n", "trap"))
 
 
 def read(code, trim_word, vdd, temp):
     """One tester reading: the driver average over a stream period plus the buffer's own offset."""
-    name = f"reading_{code}_{trim_word}_{vdd:g}_{temp:g}"
+    first = name = f"reading_{code}_{trim_word}_{vdd:g}_{temp:g}"
+    log = simulate(name, code, trim_word, vdd, temp, *ATTEMPTS[0])
+
+    # ngspice stops about one chain run in fifty on a time step below its minimum, just
+    # after a d_cosim output event. The same reading on another step limit, and last with
+    # trapezoidal integration, lands its time points elsewhere, so it is run again, and
+    # every log is kept.
+    for attempt, (limit, method) in enumerate(ATTEMPTS[1:], 1):
+        if not readings.stopped(log):
+            break
+        RETRIES.append(name)
+        name = f"{first}_retry{attempt}"
+        log = simulate(name, code, trim_word, vdd, temp, limit, method)
+    try:
+        return readings.reading(log, temp)
+    except readings.ReadingError as error:
+        raise SystemExit(f"trim: reading {name}: {error}, see {name}.log") from None
+
+
+def simulate(name, code, trim_word, vdd, temp, limit, method="gear"):
+    """Run one reading deck and return its log."""
     deck = RUN / f"{name}.sp"
     deck.write_text("\n".join([
         f"BITRIM trim reading at code {code}, trim {trim_word}, {vdd:g} V, {temp:g} C",
         f".include {HEADER}",
+        "" if method == "gear" else f".option method={method}",
         f".include {NETLIST}",
         CHAIN,
         f".param vdd={vdd} code={code} trim={trim_word}",
         f".temp {temp}",
-        CONTROL.format(warm=WARM, stop=WARM + readings.window(code, trim_word)),
+        CONTROL.format(warm=WARM, stop=WARM + readings.window(code, trim_word), limit=limit),
         ".end",
         "",
     ]))
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=RUN, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (RUN / f"{name}.log").write_text(log)
-    if done.returncode:
+    if done.returncode and not readings.stopped(log):
         raise SystemExit(f"trim: reading {name}: ngspice exited with {done.returncode}")
-    try:
-        return readings.reading(log, temp)
-    except readings.ReadingError as error:
-        raise SystemExit(f"trim: reading {name}: {error}, see {name}.log") from None
+    return log
 
 
 def main():
@@ -115,6 +135,7 @@ def main():
     print(f"verify_lsb = {verify:.4f}")
     print(f"error_lsb = {error:.4f}")
     print(f"drift_lsb = {drift:.4f}")
+    print(f"retried_readings = {len(RETRIES)}")
 
 
 if __name__ == "__main__":

@@ -26,6 +26,11 @@ def worst(values):
     return max(values, key=abs)
 
 
+def stopped(log):
+    """True when ngspice stopped the transient on a time step below its minimum."""
+    return bool(re.search(r"(?m)Timestep too small.*$", log))
+
+
 def reading(log, temp):
     """The one 'reading' an ngspice log prints, after checking that the run was clean."""
     if re.search(r"(?im)^error|failed|aborted|too small", log):

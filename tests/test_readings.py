@@ -71,3 +71,8 @@ def test_two_readings_fail():
     text = log("reading_clean.log") + "reading = 3.1e-01\n"
     with pytest.raises(readings.ReadingError, match="2 readings"):
         readings.reading(text, 27)
+
+
+def test_stopped_run_is_recognised():
+    assert readings.stopped(log("reading_stopped.log"))
+    assert not readings.stopped(log("reading_clean.log"))
