@@ -2,7 +2,8 @@
 import math
 import re
 
-CODES = 256
+from bitrim.trim import CODES
+
 CLOCK = 125e-9
 SHORTEST = 4e-6
 
@@ -28,7 +29,7 @@ def worst(values):
 
 def stopped(log):
     """True when ngspice stopped the transient on a time step below its minimum."""
-    return bool(re.search(r"(?m)Timestep too small.*$", log))
+    return "Timestep too small" in log
 
 
 def reading(log, temp):
