@@ -38,9 +38,9 @@ $(COSIM_LIBRARY): $(COSIM_SOURCES)
 # TESTS
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit signoff
+.PHONY: test unit rules signoff
 
-test: unit signoff
+test: unit rules signoff
 
 unit:
 	python3 -m pytest -q tests
@@ -49,7 +49,22 @@ signoff: all
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # RECORDED RUNS OUTSIDE CI
-.PHONY: driver-skew
+.PHONY: driver-skew crossings stop-repro reading-agreement
+
+reading-agreement: all
+	python3 benches/reading_agreement.py doc/reading_agreement.txt
+
+crossings: all
+	python3 benches/crossings.py doc/crossings.txt
+
+# A chain reading cut from a run that stops on a time step too small
+NGSPICE_KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
+stop-repro: cosim
+	rm -rf build/stop_repro && mkdir -p build/stop_repro
+	sed 's#$$ROOT#$(CURDIR)#' tests/cases/timestep_stop.sp > build/stop_repro/deck.sp
+	{ for osdi in $(NGSPICE_KIT)/osdi/*.osdi; do echo "osdi '$$osdi'"; done; \
+	  echo "set num_threads=1"; echo "set norefvalue"; echo "setcs sourcepath = ( \$$sourcepath $(NGSPICE_KIT)/models )"; } > build/stop_repro/.spiceinit
+	cd build/stop_repro && SPICE_USERINIT_DIR=. ngspice -b deck.sp > deck.log 2>&1; grep -E "too small|^reading =" deck.log
 
 driver-skew: netlists
 	python3 benches/driver_skew.py build/driver_skew.txt
@@ -61,3 +76,27 @@ CODE ?= 128
 
 run: all
 	signoff sim signoff/bitrim.toml dc --corner tt --at code=$(CODE) --out build/run
+
+# LAYOUT
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/bitrim_*.tcl))
+LAYOUTS := $(DRAWN:%=build/gds/%.gds)
+
+.PHONY: layout
+
+all: layout
+
+layout: $(LAYOUTS)
+
+# Each cell is drawn in a folder of its own, because Magic reads any stale .mag of a
+# generated device it finds beside the script in place of drawing it again.
+build/gds/%.gds: layout/%.tcl layout/rhigh_layers.py
+	rm -rf build/layout/$* && mkdir -p build/layout/$* $(@D)
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > magic.log 2>&1 < /dev/null || { cat $(abspath build/layout/$*)/magic.log; exit 1; }
+	@test -s build/layout/$*/$*.gds || { cat build/layout/$*/magic.log; echo "no GDS from $<"; exit 1; }
+	python3 layout/rhigh_layers.py build/layout/$*/$*.gds
+	cp build/layout/$*/$*.gds $@
+
+# LU.b and the wide-metal spacing rules, measured by our own script on every drawn cell
+rules: layout
+	python3 layout/rules.py $(LAYOUTS)

@@ -51,6 +51,25 @@ def inline(path):
 
 CHAIN = inline(ROOT / "benches" / "chain.inc")
 RETRIES = []
+DROPS = []
+
+# The OTA's gate current flows through the whole ladder, so the ladder output sits below the
+# driver's average by that current times the ladder's resistance. No capacitor carries DC, so
+# an operating point of the ladder and buffer alone gives the drop. Its mismatch draw is not the
+# chain's, which is harmless because gate leakage follows device area and not threshold.
+DROP = """
+vdda vdda 0 {{vdd}}
+vsource source 0 {level:.9f}
+xlad source ladder 0 bitrim_ladder
+xbias vdda 0 vbp bitrim_bias
+xota vdda 0 vbp ladder out out bitrim_ota
+cload out 0 20p
+.control
+op
+let drop = v(source) - v(ladder)
+print drop
+.endc
+"""
 ATTEMPTS = (("20n", "gear"), ("10n", "gear"), ("20n", "trap"))
 
 
@@ -70,9 +89,37 @@ def read(code, trim_word, vdd, temp):
         name = f"{first}_retry{attempt}"
         log = simulate(name, code, trim_word, vdd, temp, limit, method)
     try:
-        return readings.reading(log, temp)
+        return readings.reading(log, temp) - input_drop(code, trim_word, vdd, temp)
     except readings.ReadingError as error:
         raise SystemExit(f"trim: reading {name}: {error}, see {name}.log") from None
+
+
+def input_drop(code, trim_word, vdd, temp):
+    """The ladder's DC drop from the OTA's input current, from an operating point of the ladder and buffer."""
+    name = f"drop_{code}_{trim_word}_{vdd:g}_{temp:g}"
+    level = RAIL * readings.level(code, trim_word) / trim.CODES
+    deck = RUN / f"{name}.sp"
+    deck.write_text("\n".join([
+        f"BITRIM ladder drop at code {code}, trim {trim_word}, {vdd:g} V, {temp:g} C",
+        f".include {HEADER}",
+        f".include {NETLIST}",
+        f".param vdd={vdd}",
+        f".temp {temp}",
+        DROP.format(level=level),
+        ".end",
+        "",
+    ]))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=RUN, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (RUN / f"{name}.log").write_text(log)
+    if done.returncode:
+        raise SystemExit(f"trim: drop {name}: ngspice exited with {done.returncode}")
+    try:
+        drop = readings.reading(log, temp, "drop")
+    except readings.ReadingError as error:
+        raise SystemExit(f"trim: drop {name}: {error}, see {name}.log") from None
+    DROPS.append(drop / (RAIL / trim.CODES))
+    return drop
 
 
 def simulate(name, code, trim_word, vdd, temp, limit, method="gear"):
@@ -135,8 +182,18 @@ def main():
     print(f"verify_lsb = {verify:.4f}")
     print(f"error_lsb = {error:.4f}")
     print(f"drift_lsb = {drift:.4f}")
+    print(f"input_drop_lsb = {readings.worst(DROPS):.4f}")
+    print(f"retried_readings = {len(RETRIES)}")
+
+
+def reading_only():
+    """One untrimmed reading at the corner's own supply and temperature, as the dc bench reads it."""
+    code = int(float(os.environ["SIGNOFF_CODE"]))
+    volts = read(code, 0, CORNER_VDD, CORNER_TEMP)
+    print(f"reading_lsb = {trim.error_lsb(volts, code, RAIL):.4f}")
+    print(f"input_drop_lsb = {readings.worst(DROPS):.4f}")
     print(f"retried_readings = {len(RETRIES)}")
 
 
 if __name__ == "__main__":
-    main()
+    reading_only() if sys.argv[1:] == ["reading"] else main()

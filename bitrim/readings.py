@@ -12,10 +12,14 @@ class ReadingError(ValueError):
     pass
 
 
+def level(code, trim_word):
+    """The clamped code that the modulator uses."""
+    return min(max(code + trim_word, 0), CODES - 1)
+
+
 def window(code, trim_word, clock=CLOCK, shortest=SHORTEST):
     """Whole stream repeats, at least `shortest` long, at the clamped code the modulator uses."""
-    level = min(max(code + trim_word, 0), CODES - 1)
-    repeat = CODES // math.gcd(level, CODES) * clock
+    repeat = CODES // math.gcd(level(code, trim_word), CODES) * clock
     return repeat * math.ceil(shortest / repeat - 1e-9)
 
 
@@ -32,16 +36,16 @@ def stopped(log):
     return "Timestep too small" in log
 
 
-def reading(log, temp):
-    """The one 'reading' an ngspice log prints, after checking that the run was clean."""
+def reading(log, temp, name="reading"):
+    """The one value of the name that an ngspice log prints, after checking that the run was clean."""
     if re.search(r"(?im)^error|failed|aborted|too small", log):
         raise ReadingError("the run reports an error")
     temps = {float(t) for t in re.findall(r"Doing analysis at TEMP = (\S+)", log)}
     if temps != {float(temp)}:
         raise ReadingError(f"the run was at {sorted(temps)} C, not {temp:g} C")
-    values = re.findall(r"(?m)^reading\s*=\s*(\S+)\s*$", log)
+    values = re.findall(rf"(?m)^{name}\s*=\s*(\S+)\s*$", log)
     if len(values) != 1:
-        raise ReadingError(f"{len(values)} readings printed, not one")
+        raise ReadingError(f"{len(values)} {name}s printed, not one")
     try:
         value = float(values[0])
     except ValueError:

@@ -76,3 +76,22 @@ def test_two_readings_fail():
 def test_stopped_run_is_recognised():
     assert readings.stopped(log("reading_stopped.log"))
     assert not readings.stopped(log("reading_clean.log"))
+
+
+# NAMED VALUES
+
+def test_drop_is_read_by_its_own_name():
+    text = log("reading_clean.log") + "drop = 2.5e-05\n"
+    assert readings.reading(text, 27, "drop") == pytest.approx(2.5e-05)
+    assert readings.reading(text, 27) == pytest.approx(0.2999792)
+
+
+def test_missing_drop_fails():
+    with pytest.raises(readings.ReadingError, match="0 drops"):
+        readings.reading(log("reading_clean.log"), 27, "drop")
+
+
+def test_level_clamps_at_both_ends():
+    assert readings.level(128, -5) == 123
+    assert readings.level(250, 15) == 255
+    assert readings.level(10, -16) == 0

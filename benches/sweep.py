@@ -1,0 +1,51 @@
+import re
+import subprocess
+from pathlib import Path
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class PointError(RuntimeError):
+    pass
+
+
+def figures(output, bench, corner):
+    """The name=value figures of the one result line that signoff sim prints for a bench and corner."""
+    head = re.compile(rf"{re.escape(bench)} {re.escape(corner)}(?: [\w.=]+)*: ")
+    lines = [line for line in output.splitlines() if head.match(line)]
+    if len(lines) != 1:
+        raise PointError(f"expected one result line of {bench} at {corner}, found {len(lines)}")
+    found = {}
+    for field in lines[0].split(": ", 1)[1].split(","):
+        field = field.strip()
+        if not field:
+            continue
+        match = re.fullmatch(rf"(\w+)=({NUMBER})", field)
+        if not match:
+            raise PointError(f"cannot read '{field}' of {bench} at {corner}")
+        found[match[1]] = float(match[2])
+    if not found:
+        raise PointError(f"{bench} at {corner} printed no figure")
+    return found
+
+
+def point(config, bench, corner, out, at=(), extra=()):
+    """Run one bench at one corner and return its figures."""
+    command = ["signoff", "sim", config, bench, "--corner", corner, "--out", str(out), *extra]
+    for setting in at:
+        command += ["--at", setting]
+    done = subprocess.run(command, capture_output=True, text=True)
+    output = done.stdout + done.stderr
+    Path(out).mkdir(parents=True, exist_ok=True)
+    (Path(out) / "sim.log").write_text(output)
+    if done.returncode:
+        raise PointError(f"signoff sim exited with {done.returncode}: {output.strip()[-300:]}")
+    return figures(output, bench, corner)
+
+
+def table(path, lines, failed):
+    """Write and print a result table, and give the exit status for its failed points."""
+    text = "\n".join(lines) + "\n"
+    Path(path).write_text(text)
+    print(text)
+    return 1 if failed else 0
