@@ -97,6 +97,16 @@ build/gds/%.gds: layout/%.tcl layout/rhigh_layers.py
 	python3 layout/rhigh_layers.py build/layout/$*/$*.gds
 	cp build/layout/$*/$*.gds $@
 
+# Committed pictures of the drawn cells
+PLOTS := $(DRAWN:%=doc/%.png)
+
+.PHONY: plots
+
+plots: $(PLOTS)
+
+doc/%.png: build/gds/%.gds layout/plot.py
+	python3 layout/plot.py $(PDK_ROOT) $< $@
+
 # LU.b and the wide-metal spacing rules, measured by our own script on every drawn cell
 rules: layout
 	python3 layout/rules.py $(LAYOUTS)
