@@ -30,8 +30,9 @@ let input_pa = 1e12 * (v(source) - v(inp)) / 24e6
 let bias_ua = 1e6 * i(vbias)
 let ota_ua = -1e6 * i(vdda) - bias_ua
 let tail_headroom_mv = 1000 * (v(vdda) - v(xota.tail))
-let pair_headroom_mv = 1000 * (v(xota.tail) - v(xota.stage1))
-print offset_mv input_pa bias_ua ota_ua tail_headroom_mv pair_headroom_mv
+let pair_headroom_mv = 1000 * (v(xota.tail) - v(xota.fold2))
+let sink_headroom_mv = 1000 * v(xota.fold2)
+print offset_mv input_pa bias_ua ota_ua tail_headroom_mv pair_headroom_mv sink_headroom_mv
 
 * LOOP GAIN
 ac dec 20 1m 100meg

@@ -1,47 +1,75 @@
-Bias and OTA start-up on a supply ramped from zero
+Bias and OTA start-up from the zero-current state and on a slow supply ramp
 
-* SUPPLY RAMP FROM ZERO IN 100 US
-vdda vdda 0 pwl(0 0 100u {vdd})
-vbias vdda vdda_bias 0
+* SUPPLY ALREADY UP
+* The operating point holds vbp at vdda and vbn at 0, which is the state with no loop current,
+* and the transient releases both at its first step.
+vdda_up vdda_up 0 {vdd}
+vbias_up vdda_up bias_up 0
+xbias_up bias_up 0 vbp_up bitrim_bias
+xota_up vdda_up 0 vbp_up inp_up out_up out_up bitrim_ota
+vin_up source_up 0 0.3
+rladder_up source_up inp_up 24meg
+cladder_up inp_up 0 0.6p
+cload_up out_up 0 20p
+.ic v(vbp_up)={vdd} v(xbias_up.vbn)=0
 
-* BIAS AND OTA IN UNITY GAIN
-xbias vdda_bias 0 vbp bitrim_bias
-xota vdda 0 vbp inp out out bitrim_ota
-
-* LADDER END AND LOAD
-vin source 0 0.3
-rladder source inp 24meg
-cladder inp 0 0.6p
-cload out 0 20p
+* SUPPLY RAMP FROM ZERO IN 1 MS
+vdda_ramp vdda_ramp 0 pwl(0 0 1m {vdd})
+vbias_ramp vdda_ramp bias_ramp 0
+xbias_ramp bias_ramp 0 vbp_ramp bitrim_bias
+xota_ramp vdda_ramp 0 vbp_ramp inp_ramp out_ramp out_ramp bitrim_ota
+vin_ramp source_ramp 0 0.3
+rladder_ramp source_ramp inp_ramp 24meg
+cladder_ramp inp_ramp 0 0.6p
+cload_ramp out_ramp 0 20p
 
 .control
 set num_threads=1
-tran 0.2u 200u
+save i(vbias_up) i(vbias_ramp) v(xbias_up.deg) v(xbias_ramp.deg) v(out_up) v(inp_up) v(out_ramp) v(inp_ramp)
+tran 1u 1.2m
 
 * FINAL STATE
-let bias_a = i(vbias)
-let kick_vsg = v(vdda) - v(xbias.sense)
-meas tran bias_final_a avg bias_a from=190u to=200u
-meas tran out_final_v avg v(out) from=190u to=200u
-meas tran kick_final_v avg kick_vsg from=190u to=200u
-let bias_ua = 1e6 * bias_final_a
-let out_mv = 1000 * out_final_v
-let injector_vsg_mv = 1000 * kick_final_v
-print bias_ua out_mv injector_vsg_mv
+meas tran up_bias_a avg i(vbias_up) from=1.19m to=1.2m
+meas tran up_loop_v avg v(xbias_up.deg) from=1.19m to=1.2m
+meas tran up_out_v avg v(out_up) from=1.19m to=1.2m
+meas tran up_in_v avg v(inp_up) from=1.19m to=1.2m
+meas tran ramp_bias_a avg i(vbias_ramp) from=1.19m to=1.2m
+meas tran ramp_loop_v avg v(xbias_ramp.deg) from=1.19m to=1.2m
+meas tran ramp_out_v avg v(out_ramp) from=1.19m to=1.2m
+meas tran ramp_in_v avg v(inp_ramp) from=1.19m to=1.2m
+let bias_ua = 1e6 * up_bias_a
+let ramp_bias_ua = 1e6 * ramp_bias_a
+let follow_mv = 1000 * (up_out_v - up_in_v)
+let ramp_follow_mv = 1000 * (ramp_out_v - ramp_in_v)
+print bias_ua ramp_bias_ua follow_mv ramp_follow_mv
 
-* Time for the bias to reach half its final current
-let start_time_s = -1
-meas tran start_time_s when bias_a=0.5*bias_final_a rise=1
-if start_time_s gt 0
-  let start_us = 1e6 * start_time_s
+* START TIMES
+* The loop current is read across the degeneration resistor, which carries no start-up current.
+* Each time is the first simulated point at or above 90% of the final value, from time zero.
+let up_late = time + 1 * (v(xbias_up.deg) lt 0.9 * up_loop_v)
+let ramp_late = time + 1 * (v(xbias_ramp.deg) lt 0.9 * ramp_loop_v)
+let up_reached = vecmin(up_late)
+let ramp_reached = vecmin(ramp_late)
+let up_found = up_reached lt 1
+let ramp_found = ramp_reached lt 1
+if up_found
+  let start_us = 1e6 * up_reached
   print start_us
+else
+  echo "error: the bias held at zero current never reached 90% of its final current"
+end
+if ramp_found
+  let ramp_start_us = 1e6 * ramp_reached
+  print ramp_start_us
+else
+  echo "error: the bias on the ramp never reached 90% of its final current"
 end
 
 * The bias must land within a factor of three of its 0.3 uA nominal and
-* the buffer within 5 mV of its input.
-let bias_ok = (bias_ua gt 0.1) and (bias_ua lt 1.0)
-let out_ok = abs(out_mv - 300) lt 5
-let started = bias_ok and out_ok
+* each buffer within 5 mV of its input.
+let bias_ok = (bias_ua gt 0.1) and (bias_ua lt 0.9) and (ramp_bias_ua gt 0.1) and (ramp_bias_ua lt 0.9)
+let follow_ok = (abs(follow_mv) lt 5) and (abs(ramp_follow_mv) lt 5)
+let started = bias_ok and follow_ok and up_found and ramp_found
 print started
 .endc
 

@@ -23,20 +23,55 @@ C {lab_pin.sym} 580 -300 0 1 {name=p9 lab=vdda}
 C {lab_pin.sym} 580 -270 0 1 {name=p10 lab=vbn}
 C {lab_pin.sym} 540 -300 0 0 {name=p11 lab=vbp}
 T {1:1 copy of M3} 600 -380 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -150 0 0 {name=M1 l=4u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 -180 0 1 {name=p12 lab=vbp}
-C {lab_pin.sym} 280 -150 0 0 {name=p13 lab=vbn}
-C {lab_pin.sym} 320 -150 0 1 {name=p14 lab=vss}
-C {lab_pin.sym} 320 -120 0 1 {name=p15 lab=deg}
-T {eight fingers of M2, so the loop gain
-is about 8 below the operating point} 340 -230 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1300 -150 0 0 {name=M1A l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1280 -180 0 1 {name=p105 lab=vbp}
+C {lab_pin.sym} -1320 -150 0 0 {name=p106 lab=vbn}
+C {lab_pin.sym} -1280 -150 0 1 {name=p107 lab=vss}
+C {lab_pin.sym} -1280 -120 0 1 {name=p108 lab=deg}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1160 -150 0 0 {name=M1B l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1140 -180 0 1 {name=p109 lab=vbp}
+C {lab_pin.sym} -1180 -150 0 0 {name=p110 lab=vbn}
+C {lab_pin.sym} -1140 -150 0 1 {name=p111 lab=vss}
+C {lab_pin.sym} -1140 -120 0 1 {name=p112 lab=deg}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1020 -150 0 0 {name=M1C l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1000 -180 0 1 {name=p113 lab=vbp}
+C {lab_pin.sym} -1040 -150 0 0 {name=p114 lab=vbn}
+C {lab_pin.sym} -1000 -150 0 1 {name=p115 lab=vss}
+C {lab_pin.sym} -1000 -120 0 1 {name=p116 lab=deg}
+C {sg13g2_pr/sg13_lv_nmos.sym} -880 -150 0 0 {name=M1D l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -860 -180 0 1 {name=p117 lab=vbp}
+C {lab_pin.sym} -900 -150 0 0 {name=p118 lab=vbn}
+C {lab_pin.sym} -860 -150 0 1 {name=p119 lab=vss}
+C {lab_pin.sym} -860 -120 0 1 {name=p120 lab=deg}
+C {sg13g2_pr/sg13_lv_nmos.sym} -740 -150 0 0 {name=M1E l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -720 -180 0 1 {name=p121 lab=vbp}
+C {lab_pin.sym} -760 -150 0 0 {name=p122 lab=vbn}
+C {lab_pin.sym} -720 -150 0 1 {name=p123 lab=vss}
+C {lab_pin.sym} -720 -120 0 1 {name=p124 lab=deg}
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 -150 0 0 {name=M1F l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -580 -180 0 1 {name=p125 lab=vbp}
+C {lab_pin.sym} -620 -150 0 0 {name=p126 lab=vbn}
+C {lab_pin.sym} -580 -150 0 1 {name=p127 lab=vss}
+C {lab_pin.sym} -580 -120 0 1 {name=p128 lab=deg}
+C {sg13g2_pr/sg13_lv_nmos.sym} -460 -150 0 0 {name=M1G l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -440 -180 0 1 {name=p129 lab=vbp}
+C {lab_pin.sym} -480 -150 0 0 {name=p130 lab=vbn}
+C {lab_pin.sym} -440 -150 0 1 {name=p131 lab=vss}
+C {lab_pin.sym} -440 -120 0 1 {name=p132 lab=deg}
+C {sg13g2_pr/sg13_lv_nmos.sym} -320 -150 0 0 {name=M1H l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -300 -180 0 1 {name=p133 lab=vbp}
+C {lab_pin.sym} -340 -150 0 0 {name=p134 lab=vbn}
+C {lab_pin.sym} -300 -150 0 1 {name=p135 lab=vss}
+C {lab_pin.sym} -300 -120 0 1 {name=p136 lab=deg}
+T {eight separate units of M2 in parallel, so the loop gain is about 8
+below the operating point and the nine units match in a common-centroid array} -1320 -80 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 -150 0 0 {name=M2 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 -180 0 1 {name=p16 lab=vbn}
 C {lab_pin.sym} 540 -150 0 0 {name=p17 lab=vbn}
 C {lab_pin.sym} 580 -150 0 1 {name=p18 lab=vss}
 C {lab_pin.sym} 580 -120 0 1 {name=p19 lab=vss}
-T {1u / 4u keeps vbn near 0.25 V,
-well clear of its off level} 600 -230 0 0 0.15 0.15 {}
+T {1u / 4u unit of the 1:8 pair, which keeps vbn
+near 0.25 V, well clear of its off level} 600 -230 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 320 -20 0 0 {name=R1 w=0.5e-6 l=20.6e-6 model=rhigh body=vss spiceprefix=X b=7 m=1}
 C {lab_pin.sym} 320 -50 0 0 {name=p20 lab=deg}
 C {lab_pin.sym} 320 10 0 0 {name=p21 lab=vss}
