@@ -10,10 +10,14 @@ xbias vdda_bias 0 vbp bitrim_bias
 xota vdda 0 vbp inp feedback out bitrim_ota
 
 * LADDER END AND LOAD
+* The ladder's output resistance, its last node and the bias line are kit devices, so the same
+* deck serves the drawn cells. The 7.41 mm rhigh is 24 MOhm at tt and adds about 0.35 pF of its
+* own at the input end, beside the 0.6 pF MIM. The zero-volt source reads the input current.
 vin source 0 {vin}
-rladder source inp 24meg
-cladder inp 0 0.6p
-cload out 0 20p
+vinput source feed 0
+xrladder feed inp 0 rhigh w=0.5e-6 l=7412e-6
+xcladder inp 0 cap_cmim w=20e-6 l=20e-6  ; 0.6 pF
+xcload out 0 cap_cmim w=115.5e-6 l=115.5e-6  ; 20 pF
 
 * LOOP BREAK
 * The loop is cut at the inverting gate, whose impedance is far above the output's,
@@ -26,7 +30,7 @@ set num_threads=1
 * OPERATING POINT
 op
 let offset_mv = 1000 * (v(out) - v(inp))
-let input_pa = 1e12 * (v(source) - v(inp)) / 24e6
+let input_pa = 1e12 * i(vinput)
 let bias_ua = 1e6 * i(vbias)
 let ota_ua = -1e6 * i(vdda) - bias_ua
 let tail_headroom_mv = 1000 * (v(vdda) - v(xota.tail))

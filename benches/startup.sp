@@ -8,9 +8,9 @@ vbias_up vdda_up bias_up 0
 xbias_up bias_up 0 vbp_up bitrim_bias
 xota_up vdda_up 0 vbp_up inp_up out_up out_up bitrim_ota
 vin_up source_up 0 0.3
-rladder_up source_up inp_up 24meg
-cladder_up inp_up 0 0.6p
-cload_up out_up 0 20p
+xrladder_up source_up inp_up 0 rhigh w=0.5e-6 l=7412e-6  ; 24 MOhm
+xcladder_up inp_up 0 cap_cmim w=20e-6 l=20e-6  ; 0.6 pF
+xcload_up out_up 0 cap_cmim w=115.5e-6 l=115.5e-6  ; 20 pF
 .ic v(vbp_up)={vdd} v(xbias_up.vbn)=0
 
 * SUPPLY RAMP FROM ZERO IN 1 MS
@@ -19,9 +19,9 @@ vbias_ramp vdda_ramp bias_ramp 0
 xbias_ramp bias_ramp 0 vbp_ramp bitrim_bias
 xota_ramp vdda_ramp 0 vbp_ramp inp_ramp out_ramp out_ramp bitrim_ota
 vin_ramp source_ramp 0 0.3
-rladder_ramp source_ramp inp_ramp 24meg
-cladder_ramp inp_ramp 0 0.6p
-cload_ramp out_ramp 0 20p
+xrladder_ramp source_ramp inp_ramp 0 rhigh w=0.5e-6 l=7412e-6  ; 24 MOhm
+xcladder_ramp inp_ramp 0 cap_cmim w=20e-6 l=20e-6  ; 0.6 pF
+xcload_ramp out_ramp 0 cap_cmim w=115.5e-6 l=115.5e-6  ; 20 pF
 
 .control
 set num_threads=1

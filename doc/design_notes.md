@@ -33,4 +33,28 @@ Each entry is a failure met while building BITRIM, with its cause and the fix.
 - **Systematic offset.** The mirror and the second stage sat at different drain voltages, which gave a systematic offset above the 0.5 mV budget. R1 in the mirror diode's drain drops that drain close to the second stage's gate, and the offset is now at most 0.15 mV at the locked corners.
 - **Channel length is limited to 10 um.** The kit's sg13_lv devices stop at 10 um, so the long mirror devices are four 1u / 8u devices in series.
 - **The start-up branch did not fire at ss_cold.** The sense node followed vdda through the injector's gate capacitance on a slow ramp, so M7 never turned on. C1 (0.22 pF) now holds sense low while vdda ramps.
-- **The start-up fault is not caught.** With the injector's drain left open (the planted fault startup_open), the beta multiplier still starts on leakage at every corner and at 0 C and 70 C, between 25 us and 91 us into the 100 us ramp. The startup bench cannot tell the two apart, and the fault stays on the pending list.
+- **OTA gain collapsed at the bottom of the input range.** `ota_loop` at 75 mV gave 30 dB at ff_hot, 47 dB at tt and 54 dB at ss_cold. Drain headroom of the pair was not the main cause. At 75 mV the NMOS second-stage device of the old two-stage OTA sat at a drain voltage of 75 mV, in triode at ff_hot, so that stage gained less than one there. Resizing reached 46 dB at best, and even an ideal level shift with a self-cascode mirror topped out near 58 dB. We changed the first stage to a PMOS pair folded into NMOS cascodes over NMOS sinks, with a self-cascode PMOS load, followed by a PMOS common-source stage with an NMOS sink. The first stage's output now sits near vdda, and the gain is 73.7 dB at ff_hot and 75 mV (`signoff sim` of ota_loop, schematic).
+- **The fold nodes sat too high.** With a 4.7 MOhm resistor setting the cascode gates, the fold nodes sat at 323 mV at ff_hot and left the pair 137 mV at 75 mV (63 dB). A 2.6 MOhm resistor puts them at 116 mV to 176 mV.
+- **Short NMOS units lost the fold nodes.** With 2 um long sink units, the output sink current rose about 50% from 75 mV to 525 mV and pulled the fold nodes to about 0.1 V. The units stay 8 um long.
+- **The zero-current state of the bias does not hold.** Held at vbp = vdda and vbn = 0, every loop device still conducts a little at zero gate drive, and the 8:1 loop gain is above one, so the beta multiplier leaves that state on leakage alone, in 1.3 us (ff, 70 C) to 256 us (ss, 0 C) without its start-up branch. On a 1 ms ramp it starts at low supply with or without the injector. The start-up branch is still what makes the start fast: released from the zero-current state with the supply up, the bias reaches 90% of its current within 0.08 us at every corner and at 0 C and 70 C. The project row `start_time` holds that time within 0.3 us, and the planted fault `startup_open` misses it at every corner.
+- **`uic` did not hold the zero-current state.** With `.ic` and `uic`, vbp fell from 1.32 V to 1.07 V within 1 ns, because every other node started at zero, and the faulted bias then started within 0.3 us. The bench now applies the `.ic` to the operating point alone and releases it at the first transient step.
+- **A start time came out negative.** `meas ... when ... rise=1` interpolated a crossing inside the first time step. The bench takes the first time point at or above 90% instead.
+- **The start-up fault was not caught.** With the injector's drain left open (the planted fault startup_open), the beta multiplier still started on leakage at every corner and at 0 C and 70 C, between 25 us and 91 us into a 100 us ramp, and the old startup bench could not tell the two apart. The start from the zero-current state above now tells them apart.
+
+## Layout
+
+- **Magic drew one array unit where three were meant.** LVS counted one NMOS against three, because Magic places no second copy of a generated cell exactly on top of the first. Each device is now generated at its own place and then moved.
+- **The generator's narrowest devices fail DRC.** A 0.15 um device has Metal1 corners 0.15 um apart (M1.b needs 0.18 um) and too little metal area (M1.d, M2.d). The bias's start-up devices M6 and M7 are 0.3 um wide at the same W/L, and the start-up and bias current did not change.
+- **A TopMetal1 strap left a gap to the capacitor plate.** A strap narrower than its via stack's pad left 1.25 um to the plate against the 1.64 um of TM1.b. The strap is now as tall as the pad.
+- **The OTA's output devices sat on a net of their own.** A missing Via2 at the top of the out column isolated the drains of M7, and LVS caught it.
+- **Resistor values were written low.** The model's xw narrows the 0.5 um bar to 0.42 um, so the bent resistors of the first OTA and bias were about 10% above the values written beside them. The straight unit resistors now carry their simulated values (2.87, 0.49 and 0.55 MOhm).
+- **The OTA bench read the wrong input current at the corners.** It divided by a nominal 24 MOhm, but the kit's rhigh is about 16 MOhm at ff_hot. A zero-volt source in the bench now reads the current.
+- **The Miller capacitor was above the generator's 30 um limit.** It is now four units of 21.47 um.
+- **Extraction cost phase margin.** The extraction puts about 40 fF on stage1 and 63 fF on out, and the worst phase margin (ff_hot) falls from 80.4 degrees to 77.5 degrees (`signoff run` of bitrim_ota, extracted).
+- **The ladder's ripple rose with unit segments.** At ff_hot and code 129 it went from 0.269 LSB to 0.288 LSB on the schematic, because the bent-resistor model lumps each resistor's capacitance at its two ends, and a chain of units spreads it along the resistor. It stays inside the 0.3 LSB budget, and the extraction gives 0.272 LSB.
+- **The ladder bench failed its settling check.** From a start at code/256 it moved 0.025 to 0.049 LSB between periods at codes 33 and 223, and 0.088 LSB at ss_cold, code 129, because the driver's average sits 0.08 to 0.33 LSB below code/256 with 1 ns source edges, and a fixed tau1 of 8 us is wrong at other corners (3.7 us to 8.8 us). The bench now runs one stream period first, measures the driver's average and tau1 from the first node's climb, and restarts from there with `alterparam` and `reset`.
+- **Small Metal2 pads on the resistor ends.** The generator's pads (0.133 um2) are below M2.d (0.144 um2), so the ladder draws its rhigh units with `vias 0` and places Via1 and Metal2 only at its taps.
+- **EXTBlock over a guard ring.** The fix-up step copies a rhigh cell's pSD onto EXTBlock and nSD, and with `guard 1` that pSD is one box over the body and its ring, so EXTBlock covered the ring's contacts (1,182 Rhi.d errors). Every rhigh is drawn with `guard 0` and a tie strip of its own in the top cell.
+- **The kit's via procedures drew nothing.** `sg13g2::via1_draw` and `via2_draw` read the box in internal units, so under `units microns` they drew nothing. The scripts switch units around those calls.
+- **The capacitor generator joins bottom plates only within a column.** Metal5 fill now covers each array and the gaps between arrays.
+- **Extracted ladder transients ran fifteen times slower.** Magic extracts each rhigh body as a net of its own, and 172 floating nets slowed ngspice's default sparse solver (13 min 41 s against 55 s for three ff_hot runs). The configurations use KLU, and any `.noise` deck must set `.option sparse`, because KLU breaks `.noise`.
