@@ -3,9 +3,9 @@ units microns
 snap internal
 
 # DEVICE SIZES
-set up_width 4.0       ;# per finger
-set up_fingers 10
-set down_width 1.25    ;# per finger
+set up_width 7.0       ;# per finger: 56 um in all
+set up_fingers 8
+set down_width 1.6     ;# per finger: 3.2 um in all
 set down_fingers 2
 
 # The drain and source straps cross each column, so narrower fingers would crowd them.

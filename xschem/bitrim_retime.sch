@@ -10,13 +10,16 @@ T {Master at small sizes. d is stable for half a period
 on either side of the falling edge, so its speed is free.} 440 260 0 0 0.2 0.2 {}
 T {Master keeper at minimum. It only holds master_b
 while clk is low.} 840 260 0 0 0.2 0.2 {}
-T {Slave input 0.6/1.5 um. The wide pull-up makes up for
-clkp enabling it one inverter after clkn.} 1040 260 0 0 0.2 0.2 {}
+T {Slave input 1.65 um PMOS and 1.1 um NMOS to drive
+the qb stage. Their ratio trims the driver's rise
+minus fall delay, by about 9 ps for 0.1 um of PMOS.} 1040 260 0 0 0.2 0.2 {}
 T {Slave inverter, keeper and q at minimum.
 They are off the qb path.} 1240 260 0 0 0.2 0.2 {}
-T {qb stage 3/3 um for about 100 fF of driver gate. Its
-ratio and the driver's 2.5 um pull-down balance the
-driver's slow 0.6 V pull-up against its fast pull-down.} 1840 260 0 0 0.2 0.2 {}
+T {qb stage for about 100 fF of driver gate. The 8 um NMOS
+takes qb to ground fast, because the driver's 0.6 V
+pull-up conducts only within about 0.15 V of ground.
+The 3 um PMOS is weaker, since the driver's pull-down
+turns on early in the rising edge.} 1840 260 0 0 0.2 0.2 {}
 T {Estimated wire loads} 2040 -300 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -300 0 0 {name=p1 lab=vddd}
 C {iopin.sym} -200 -270 0 0 {name=p2 lab=vss}
@@ -94,22 +97,22 @@ C {lab_pin.sym} 920 130 0 1 {name=p59 lab=master_keep_n}
 C {lab_pin.sym} 880 160 0 0 {name=p60 lab=master}
 C {lab_pin.sym} 920 160 0 1 {name=p61 lab=vss}
 C {lab_pin.sym} 920 190 0 1 {name=p62 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -260 0 0 {name=M15 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -260 0 0 {name=M15 l=0.13u w=1.65u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 -290 0 1 {name=p63 lab=vddd}
 C {lab_pin.sym} 1120 -260 0 1 {name=p64 lab=vddd}
 C {lab_pin.sym} 1120 -230 0 1 {name=p65 lab=slave_in_p}
 C {lab_pin.sym} 1080 -260 0 0 {name=p66 lab=master_b}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -140 0 0 {name=M16 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -140 0 0 {name=M16 l=0.13u w=1.65u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 -170 0 1 {name=p67 lab=slave_in_p}
 C {lab_pin.sym} 1120 -140 0 1 {name=p68 lab=vddd}
 C {lab_pin.sym} 1120 -110 0 1 {name=p69 lab=slave}
 C {lab_pin.sym} 1080 -140 0 0 {name=p70 lab=clkp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 40 0 0 {name=M17 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 40 0 0 {name=M17 l=0.13u w=1.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 10 0 1 {name=p71 lab=slave}
 C {lab_pin.sym} 1080 40 0 0 {name=p72 lab=clkn}
 C {lab_pin.sym} 1120 40 0 1 {name=p73 lab=vss}
 C {lab_pin.sym} 1120 70 0 1 {name=p74 lab=slave_in_n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 160 0 0 {name=M18 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 160 0 0 {name=M18 l=0.13u w=1.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 130 0 1 {name=p75 lab=slave_in_n}
 C {lab_pin.sym} 1080 160 0 0 {name=p76 lab=master_b}
 C {lab_pin.sym} 1120 160 0 1 {name=p77 lab=vss}
@@ -159,7 +162,7 @@ C {lab_pin.sym} 1920 -170 0 1 {name=p111 lab=vddd}
 C {lab_pin.sym} 1920 -140 0 1 {name=p112 lab=vddd}
 C {lab_pin.sym} 1920 -110 0 1 {name=p113 lab=qb}
 C {lab_pin.sym} 1880 -140 0 0 {name=p114 lab=slave}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 40 0 0 {name=M28 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 40 0 0 {name=M28 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 10 0 1 {name=p115 lab=qb}
 C {lab_pin.sym} 1880 40 0 0 {name=p116 lab=slave}
 C {lab_pin.sym} 1920 40 0 1 {name=p117 lab=vss}
