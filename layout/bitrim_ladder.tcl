@@ -53,36 +53,59 @@ foreach {name side columns rows} {c1 28.73 4 2 c2 23.67 2 2 c3 27.5 1 1 c4 16.1 
     set x [expr {$right($name) + 0.6}]
 }
 
-# RESISTOR ROW
-# 172 units of 0.5 um by 30.82 um lie in one row under the capacitors, joined end to end by
-# Metal1 straps. Sections of 6, 18, 48 and 100 units all end on the lower edge. The row sits
+# RESISTOR COLUMNS
+# 58 units of 0.5 um by 91.73 um lie on their sides in two columns of 29 under the
+# capacitors, joined end to end by Metal1 straps. The chain climbs column a from its lower
+# left end and comes down column b, so the sections of 2, 6 and 16 units end on the left
+# edge of column a and the output on the lower right end of column b. The lowest unit sits
 # more than the extraction's 8 um side halo above the buses, so the buses couple to none of
-# its inner nodes and the extracted netlist stays sparse.
-set count 172
-set length 30.82
-set rowcenter 86.0
-set rowmiddle 25.5
-box 0um 0um 0um 0um
-magic::gencell sg13g2::rhigh resistors w 0.5 l $length bar 0 nx $count m 1 guard 0 vias 0
-select cell resistors
-set bounds [box values]
-select clear
-set width [expr {[lindex $bounds 2] - [lindex $bounds 0]}]
-set height [expr {[lindex $bounds 3] - [lindex $bounds 1]}]
-place resistors [expr {$rowcenter - $width / 2}] [expr {$rowmiddle - $height / 2}]
-set first [expr {$rowcenter - ($count - 1) / 2.0 * $pitch}]
-set padtop [expr {$rowmiddle + $length / 2 + 0.28}]
-set padbottom [expr {$rowmiddle - $length / 2 - 0.28}]
-for {set k 0} {$k < $count - 1} {incr k} {
-    set xk [expr {$first + $k * $pitch}]
-    set pad [expr {$k % 2 == 0 ? $padtop : $padbottom}]
-    rect [expr {$xk - 0.23}] [expr {$pad - 0.15}] [expr {$xk + $pitch + 0.23}] [expr {$pad + 0.15}] metal1
+# the inner nodes and the extracted netlist stays sparse.
+set length 91.73
+set rows 29
+set half [expr {$length / 2 + 0.28}]
+set lowest 10.1
+set columnleft(a) 8.0
+set columnleft(b) [expr {$columnleft(a) + 2 * $half + 2.0}]
+foreach column {a b} {
+    set center [expr {$columnleft($column) + $half}]
+    set columnright($column) [expr {$center + $half}]
+    box 0um 0um 0um 0um
+    magic::gencell sg13g2::rhigh resistors_$column w 0.5 l $length bar 0 nx $rows m 1 guard 0 vias 0
+    select cell resistors_$column
+    rotate 90
+    set bounds [box values]
+    set width [expr {[lindex $bounds 2] - [lindex $bounds 0]}]
+    set height [expr {[lindex $bounds 3] - [lindex $bounds 1]}]
+    move to [expr {$center - $width / 2}]um [expr {$lowest + ($rows - 1) * $pitch / 2 - $height / 2}]um
+    select clear
 }
+
+proc level {unit} {
+    global lowest pitch
+    return [expr {$lowest + $unit * $pitch}]
+}
+
+proc strap {x unit} {
+    rect [expr {$x - 0.15}] [expr {[level $unit] - 0.23}] [expr {$x + 0.15}] [expr {[level [expr {$unit + 1}]] + 0.23}] metal1
+}
+
+for {set k 0} {$k < $rows - 1} {incr k} {
+    if {$k % 2 == 0} {
+        strap $columnright(a) $k
+        strap $columnleft(b) $k
+    } else {
+        strap $columnleft(a) $k
+        strap $columnright(b) $k
+    }
+}
+set highest [level [expr {$rows - 1}]]
+rect [expr {$columnright(a) - 0.15}] [expr {$highest - 0.15}] [expr {$columnleft(b) + 0.15}] [expr {$highest + 0.15}] metal1
 
 # NODE WIRING
 # Each node drops on Metal2 from the end pad of its unit to its Metal3 track, which runs to a
-# via stack below the node's TopMetal1 bus. The tracks keep clear of the buses of other nodes,
-# and the n3 track lies lower because it passes the start of the out track.
+# via stack below the node's TopMetal1 bus. The taps of column a turn left onto drops that lie
+# further out the higher the tap, so no drop crosses another. The n2 and n3 tracks pass below
+# the stacks of the nodes before them.
 proc stack {name x y} {
     global busbottom
     box 0um 0um 0um 0um
@@ -91,37 +114,37 @@ proc stack {name x y} {
     rect [expr {$x - 1.05}] $y [expr {$x + 1.05}] [expr {$busbottom + 0.2}] metal6
 }
 
-proc drop {unit bottom} {
-    global first pitch padbottom
-    set xu [expr {$first + $unit * $pitch}]
-    rect [expr {$xu - 0.23}] [expr {$padbottom - 0.15}] [expr {$xu + 0.23}] [expr {$padbottom + 0.15}] metal1
-    box [expr {$xu - 0.1}]um [expr {$padbottom - 0.1}]um [expr {$xu + 0.1}]um [expr {$padbottom + 0.1}]um
+proc drop {x unit xdown bottom} {
+    set y [level $unit]
+    rect [expr {$x - 0.15}] [expr {$y - 0.23}] [expr {$x + 0.15}] [expr {$y + 0.23}] metal1
+    box [expr {$x - 0.1}]um [expr {$y - 0.1}]um [expr {$x + 0.1}]um [expr {$y + 0.1}]um
     cut sg13g2::via1_draw
-    rect [expr {$xu - 0.18}] $bottom [expr {$xu + 0.18}] [expr {$padbottom + 0.15}] metal2
-    return $xu
+    rect [expr {min($x, $xdown) - 0.18}] [expr {$y - 0.18}] [expr {max($x, $xdown) + 0.18}] [expr {$y + 0.18}] metal2
+    rect [expr {$xdown - 0.18}] $bottom [expr {$xdown + 0.18}] [expr {$y + 0.18}] metal2
 }
 
-proc node {name unit track target} {
-    set xu [drop $unit [expr {$track - 0.2}]]
-    box [expr {$xu - 0.1}]um [expr {$track - 0.1}]um [expr {$xu + 0.1}]um [expr {$track + 0.1}]um
+proc node {name x unit xdown track target} {
+    drop $x $unit $xdown [expr {$track - 0.2}]
+    box [expr {$xdown - 0.1}]um [expr {$track - 0.1}]um [expr {$xdown + 0.1}]um [expr {$track + 0.1}]um
     cut sg13g2::via2_draw
-    rect [expr {$xu - 0.2}] [expr {$track - 0.15}] $target [expr {$track + 0.15}] metal3
+    rect [expr {$xdown - 0.2}] [expr {$track - 0.15}] $target [expr {$track + 0.15}] metal3
     if {$name ne ""} {
-        box [expr {$xu + 0.5}]um [expr {$track - 0.15}]um [expr {$xu + 1.5}]um [expr {$track + 0.15}]um
+        box [expr {$xdown + 0.5}]um [expr {$track - 0.15}]um [expr {$xdown + 1.5}]um [expr {$track + 0.15}]um
         label $name c metal3
     }
 }
 
 set upper -4.2
-set lower -5.8
-node n1 5 $upper [expr {$left(c1) + 11}]
+set middle -5.8
+set lower -7.4
+node n1 $columnleft(a) 1 [expr {$columnleft(a) - 1}] $upper [expr {$left(c1) + 11}]
 stack n1_stack [expr {$left(c1) + 11}] $upper
-node n2 23 $upper [expr {$left(c2) + 3}]
-stack n2_stack [expr {$left(c2) + 3}] $upper
-node n3 71 $lower [expr {$left(c3) + 3}]
+node n2 $columnleft(a) 7 [expr {$columnleft(a) - 2}] $middle [expr {$left(c2) + 3}]
+stack n2_stack [expr {$left(c2) + 3}] $middle
+node n3 $columnleft(a) 23 [expr {$columnleft(a) - 3}] $lower [expr {$left(c3) + 3}]
 stack n3_stack [expr {$left(c3) + 3}] $lower
 set edge [expr {$right(c4) + 1}]
-node "" [expr {$count - 1}] $upper $edge
+node "" $columnright(b) 0 $columnright(b) $upper $edge
 stack out_stack [expr {$left(c4) + 3}] $upper
 
 # SUBSTRATE AND BOTTOM PLATES
@@ -140,8 +163,8 @@ foreach {one two} {c1 c2 c2 c3 c3 c4} {
 }
 
 # PORTS
-set xu [drop 0 -7.4]
-box [expr {$xu - 0.18}]um -7.4um [expr {$xu + 0.18}]um -7.0um
+drop $columnleft(a) 0 $columnleft(a) -7.4
+box [expr {$columnleft(a) - 0.18}]um -7.4um [expr {$columnleft(a) + 0.18}]um -7.0um
 label in s metal2
 port make 1
 box [expr {$edge - 0.6}]um [expr {$upper - 0.15}]um ${edge}um [expr {$upper + 0.15}]um

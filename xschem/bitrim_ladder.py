@@ -2,15 +2,15 @@
 
 import pathlib
 
-UNIT_LENGTH = "30.82e-6"
+UNIT_LENGTH = "91.73e-6"
 PER_ROW = 25
 
 # name, units, reason for the size
 RESISTORS = [
-    ("R1", 6, "R1: 6 units, 0.60 MOhm. R1/1000 sets the driver size."),
-    ("R2", 18, "R2: 18 units, 1.80 MOhm, x3 taper"),
-    ("R3", 48, "R3: 48 units, 4.81 MOhm"),
-    ("R4", 100, "R4: 100 units, 10.0 MOhm, short of x3 so that the\nlast node stays above the resistor's own capacitance"),
+    ("R1", 2, "R1: 2 units, 0.595 MOhm. R1/1000 sets the driver size."),
+    ("R2", 6, "R2: 6 units, 1.78 MOhm, x3 taper"),
+    ("R3", 16, "R3: 16 units, 4.76 MOhm"),
+    ("R4", 34, "R4: 34 units, 10.1 MOhm, short of x3 so that the\nlast node stays above the resistor's own capacitance"),
 ]
 
 # name, node, units, side in um, reason for the size
@@ -22,9 +22,10 @@ CAPACITORS = [
 ]
 
 NOTE = """Typed out by bitrim_ladder.py beside this schematic. Units are 0.5 um
-by 30.82 um (0.100 MOhm) without bends, and every section has an even count,
-so both of its ends lie on the lower edge of the drawn row of units. Each
-resistor's own capacitance lies along it, and the extraction adds the wiring."""
+by 91.73 um (0.297 MOhm) without bends. That unit puts all four sections within
+1.5% of 0.60, 1.80, 4.81 and 10.0 MOhm with counts of 2, 6, 16 and 34, and the
+node taps, 2, 8 and 24 units from the input, lie on one edge of the drawn units.
+Each resistor's own capacitance lies along it, and the extraction adds the wiring."""
 
 
 def text(body, x, y, size):
