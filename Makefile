@@ -49,13 +49,13 @@ signoff: all
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # RECORDED RUNS OUTSIDE CI
-.PHONY: driver-skew crossings stop-repro reading-agreement
+.PHONY: driver-skew crossings stop-repro reading-agreement schematic-run
 
 reading-agreement: all
 	python3 benches/reading_agreement.py doc/reading_agreement.txt
 
 crossings: all
-	python3 benches/crossings.py doc/crossings.txt
+	python3 benches/crossings.py doc/crossings.txt -j 4
 
 # A chain reading cut from a run that stops on a time step too small
 NGSPICE_KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
@@ -66,8 +66,14 @@ stop-repro: cosim
 	  echo "set num_threads=1"; echo "set norefvalue"; echo "setcs sourcepath = ( \$$sourcepath $(NGSPICE_KIT)/models )"; } > build/stop_repro/.spiceinit
 	cd build/stop_repro && SPICE_USERINIT_DIR=. ngspice -b deck.sp > deck.log 2>&1; grep -E "too small|^reading =" deck.log
 
-driver-skew: netlists
-	python3 benches/driver_skew.py build/driver_skew.txt
+driver-skew: netlists layout
+	python3 benches/driver_skew.py doc/driver_skew.txt
+
+# The chain's whole sign-off run with every cell on its schematic, for the README's
+# schematic column. Its verdict is recorded with it, whatever it is.
+schematic-run: all
+	python3 benches/schematic_config.py signoff/bitrim.toml build/schematic/bitrim_schematic.toml
+	signoff run build/schematic/bitrim_schematic.toml -v > doc/schematic_run.txt 2>&1; status=$$?; cat doc/schematic_run.txt; exit $$status
 
 # MAIN JOB
 CODE ?= 128

@@ -15,7 +15,8 @@ RUNS = [
     ("driver_edges", CROSSINGS + SKEWED, [()], ("rise_ns", "fall_ns", "skew_ns", "ron_up_ohm", "ron_down_ohm")),
     ("ota_loop", CROSSINGS, [("vin=0.075",), ("vin=0.3",), ("vin=0.525",)],
      ("gain_db", "pm_deg", "ugf_hz", "psrr_db", "offset_mv", "input_pa")),
-    ("startup", CROSSINGS, [()], ("started", "start_us", "bias_ua")),
+    # The start-up row holds at 0 C and 70 C, and the bench prints one line for each temperature given.
+    ("startup", CROSSINGS, [("temp=0",), ("temp=70",)], ("started", "start_us", "ramp_start_us", "bias_ua")),
     ("ripple", CROSSINGS, [("code=129",)], ("ripple_lsb",)),
 ]
 

@@ -2,12 +2,36 @@
 
 import argparse
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 from sweep import PointError, point, table
 
 CONFIG = "signoff/bitrim.toml"
 CORNERS = ("ss_cold", "ff_hot")
 CODES = (40, 128, 216)
+LIMIT_LSB = 0.05  # readings and the dc bench agree within this, as the trim bench assumes
+WORKERS = 6
+
+
+def compare(place):
+    """The untrimmed error at one corner and code from a trim reading and from the dc bench."""
+    corner, code = place
+    out = f"build/reading_agreement/{corner}_{code}"
+    reading = point(CONFIG, "reading", corner, f"{out}/reading", [f"code={code}"], ["--samples", "0"])
+    chain = point(CONFIG, "dc", corner, f"{out}/dc", [f"code={code}"])
+    return reading, chain
+
+
+def attempt(place):
+    try:
+        return compare(place), ""
+    except PointError as error:
+        return None, str(error)
+
+
+def largest(differences):
+    """The (difference, place) pair of largest magnitude, or None when there is none."""
+    return max(differences, key=lambda item: abs(item[0]), default=None)
 
 
 def main():
@@ -15,23 +39,37 @@ def main():
     parser.add_argument("output", help="table to write")
     arguments = parser.parse_args()
 
-    lines = [f"Untrimmed error from the trim reading and from the dc bench, {CONFIG}, nominal sample.", "",
+    places = [(corner, code) for corner in CORNERS for code in CODES]
+    with ThreadPoolExecutor(WORKERS) as pool:
+        outcomes = list(pool.map(attempt, places))
+
+    lines = [f"Untrimmed error from the trim reading and from the dc bench, {CONFIG}, nominal sample,",
+             "one signoff sim run of each bench a point, layouts where drawn.", "",
              f"{'corner':<8} {'code':>4} {'reading_lsb':>12} {'dc_lsb':>8} {'difference':>10} {'drop_lsb':>9}"]
     failed = 0
-    for corner in CORNERS:
-        for code in CODES:
-            out = f"build/reading_agreement/{corner}_{code}"
-            try:
-                reading = point(CONFIG, "reading", corner, f"{out}/reading", [f"code={code}"], ["--samples", "0"])
-                chain = point(CONFIG, "dc", corner, f"{out}/dc", [f"code={code}"])
-            except PointError as error:
-                failed += 1
-                lines.append(f"{corner:<8} {code:>4} failed: {error}")
-                continue
-            difference = reading["reading_lsb"] - chain["error_lsb"]
-            lines.append(f"{corner:<8} {code:>4} {reading['reading_lsb']:>12.4f} {chain['error_lsb']:>8.4f} "
-                         f"{difference:>10.4f} {reading['input_drop_lsb']:>9.4f}")
+    differences = []
+    for (corner, code), (found, reason) in zip(places, outcomes):
+        if found is None:
+            failed += 1
+            lines.append(f"{corner:<8} {code:>4} failed: {reason}")
+            continue
+        reading, chain = found
+        difference = reading["reading_lsb"] - chain["error_lsb"]
+        differences.append((difference, (corner, code)))
+        lines.append(f"{corner:<8} {code:>4} {reading['reading_lsb']:>12.4f} {chain['error_lsb']:>8.4f} "
+                     f"{difference:>10.4f} {reading['input_drop_lsb']:>9.4f}")
 
+    lines.append("")
+    worst = largest(differences)
+    if worst is None:
+        lines.append("No point to judge.")
+        failed += 1
+    else:
+        difference, (corner, code) = worst
+        lines.append(f"Largest difference {difference:.4f} LSB at {corner}, code {code} (limit {LIMIT_LSB} LSB).")
+        if abs(difference) > LIMIT_LSB:
+            lines.append("Over the limit.")
+            failed += 1
     return table(arguments.output, lines, failed)
 
 

@@ -2,7 +2,11 @@ Bias and OTA start-up from the zero-current state and on a slow supply ramp
 
 * SUPPLY ALREADY UP
 * The operating point holds vbp at vdda and vbn at 0, which is the state with no loop current,
-* and the transient releases both at its first step.
+* and the transient releases both at its first step. With no current anywhere, the nodes between
+* series devices in the OTA float, and at ss, 0 C and 1.32 V the operating point found the matrix
+* singular and fell back to a transient start that dropped the hold. A 1 TOhm shunt on every node
+* gives them a DC path; it adds about 1 pA where the bias runs on 300 nA.
+.option rshunt=1e12
 vdda_up vdda_up 0 {vdd}
 vbias_up vdda_up bias_up 0
 xbias_up bias_up 0 vbp_up bitrim_bias
@@ -25,7 +29,7 @@ xcload_ramp out_ramp 0 cap_cmim w=115.5e-6 l=115.5e-6  ; 20 pF
 
 .control
 set num_threads=1
-save i(vbias_up) i(vbias_ramp) v(xbias_up.deg) v(xbias_ramp.deg) v(out_up) v(inp_up) v(out_ramp) v(inp_ramp)
+save i(vbias_up) i(vbias_ramp) v(xbias_up.deg) v(xbias_ramp.deg) v(xbias_up.vbn) v(vbp_up) v(vdda_up) v(out_up) v(inp_up) v(out_ramp) v(inp_ramp)
 tran 1u 1.2m
 
 * FINAL STATE
@@ -50,13 +54,20 @@ let up_late = time + 1 * (v(xbias_up.deg) lt 0.9 * up_loop_v)
 let ramp_late = time + 1 * (v(xbias_ramp.deg) lt 0.9 * ramp_loop_v)
 let up_reached = vecmin(up_late)
 let ramp_reached = vecmin(ramp_late)
-let up_found = up_reached lt 1
+* The start is only a start from zero current if the operating point held vbp at vdda and vbn
+* at 0. What the loop then carries is the leakage of its devices at zero gate drive.
+let up_held = (v(xbias_up.vbn)[0] lt 0.01) and (v(vbp_up)[0] gt v(vdda_up)[0] - 0.01)
+let up_found = (up_reached lt 1) and up_held
 let ramp_found = ramp_reached lt 1
 if up_found
   let start_us = 1e6 * up_reached
   print start_us
 else
-  echo "error: the bias held at zero current never reached 90% of its final current"
+  if up_held
+    echo "error: the bias held at zero current never reached 90% of its final current"
+  else
+    echo "error: the operating point did not hold the bias at zero current"
+  end
 end
 if ramp_found
   let ramp_start_us = 1e6 * ramp_reached

@@ -10,6 +10,8 @@ let stop = 381u
 tran 1n $&stop 0 20n
 
 * RUN LENGTH
+* A stop on a too-small time step is not run again here: it fails the run and its row.
+echo "retried_runs = 0"
 let reached = time[length(time) - 1]
 if reached lt stop - 1n
   echo "error: the transient stopped at $&reached s"

@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. Each finding below
-is a failing case that was worked through the plan, with its severity, the fix and the test or
-run that now covers it. The figures come from the schematic netlists with estimated wire loads,
-because no block is drawn yet, and each names the run that made it.
+Each finding below is a failing case worked through the plan or the built chain, with its
+severity, the fix and the test or run that now covers it. Each figure names the run that made
+it. "The whole sign-off run" is ``signoff run signoff/bitrim.toml`` of this revision, on the
+netlists extracted from the drawn driver, ladder, OTA and bias, with the flip-flop on its
+schematic. Figures named as schematic come from the netlists drawn in xschem, without layout.
 
 Findings on the plan
 --------------------
@@ -25,7 +26,7 @@ Findings on the plan
      - Serious
      - Impedance-tapered ladder, each section about three times the resistance and a third of
        the capacitance of the one before, designed against code 129.
-     - Locked row ``ripple`` at every corner. The whole sign-off run gives 0.267 LSB at ff_hot,
+     - Locked row ``ripple`` at every corner. The whole sign-off run gives 0.270 LSB at ff_hot,
        code 129, inside the 0.3 LSB target.
    * - DR2
      - The after-trim budget summed to 1.13 to 1.16 LSB at codes 40 and 216 at ss_cold and
@@ -34,11 +35,10 @@ Findings on the plan
      - Serious
      - Edge asymmetry of at most 0.1 ns, changing by at most 0.05 ns from 27 C and 1.2 V to any
        end. OTA gain, offset drift and gate current are budgeted, and the new sum is 0.92 LSB.
-     - ``make driver-skew`` over 0, 27 and 70 C and 1.08, 1.2 and 1.32 V. At tt the asymmetry
-       stays within -0.029 ns to +0.026 ns and changes by at most 0.035 ns. The ss process
-       misses the budget at two points, 0.105 ns at 0 C and 1.32 V, and a change of -0.055 ns at
-       70 C and 1.08 V (listed as pending). Locked rows ``function`` and ``trim_error`` cover
-       the effect on the output.
+     - ``make driver-skew`` over 0, 27 and 70 C and 1.08, 1.2 and 1.32 V at tt, ss, ff, sf and
+       fs, on the extracted driver: at most 0.0996 ns (ss, 0 C, 1.32 V) and a change of at most
+       -0.047 ns (ss, 70 C, 1.08 V), after the repair of DR12. Locked rows ``function`` and
+       ``trim_error`` cover the effect on the output.
    * - DR3
      - Settled-start benches at ss_cold that hold reset for 8 clocks read -0.28 to -0.95 LSB of
        dc error and 0.45 to 0.57 LSB of ripple, from lost pulses and the slow ladder mode (23 us
@@ -50,31 +50,33 @@ Findings on the plan
      - The benches' own settling check, and ``signoff sim`` at ss_cold with warm-up of 64 us
        (the benches' default) and 96 us. Code 128 reads -0.0757 and -0.0772 LSB, code 216 reads
        -0.0295 and -0.0315 LSB, and the ripple at code 129 is 0.0190 and 0.0186 LSB. Each pair
-       agrees within 0.002 LSB.
+       agrees within 0.002 LSB (schematic, first two-stage OTA).
    * - DR4
      - One trim sample was 9 chain transients of up to 100 us. The trim rows then needed about
        300 CPU minutes, 37 minutes on 8 cores.
      - Serious
      - A trim reading is the driver output averaged over whole repeats of its stream plus the
        OTA's output minus input, so each reading is a transient of 5 us to 33 us.
-     - ``signoff sim`` of trim at ss_cold (nominal sample) takes 42 s of CPU. At tt the reading
-       gives -0.0099 LSB untrimmed and the dc bench -0.0004 LSB at code 128, which agree within
-       the required 0.05 LSB. CI prints the whole run's wall time.
+     - ``signoff sim`` of trim at ss_cold (nominal sample) took 42 s of CPU on the schematic. At
+       tt the reading gave -0.0099 LSB untrimmed and the dc bench -0.0004 LSB at code 128, which
+       agree within the required 0.05 LSB. DR10 repeats the comparison at ss_cold and ff_hot on
+       the extracted cells. CI prints the whole run's wall time.
    * - DR5
      - An OTA current split of 0.3/1.2 uA with 3 pF and 20 pF gives about 50 degrees of phase
        margin.
      - Lesser
      - Tail 0.2 uA and second stage 1.3 uA, with a nulling resistor of about nine times 1/gm
        of the second stage.
-     - Locked row ``phase_margin`` at every corner and input level, at least 66.1 degrees
-       (ff_hot, 525 mV). The planted fault ``nulling_bypassed`` shorts the nulling resistor and
-       is caught by that row.
+     - Locked row ``phase_margin`` at every corner and input level: at least 77.5 degrees
+       (ff_hot, 525 mV) in the whole sign-off run, on the folded OTA of DR9. The planted fault
+       ``nulling_bypassed`` shorts the nulling resistor and is caught by that row (43.2 degrees
+       at ff_hot, 300 mV).
    * - DR6
      - Driver and flip-flop power were understated, since the 30 um to 40 um pull-up is about
        100 fF of gate.
      - Lesser
      - Budget table updated.
-     - dc bench at tt, code 128, in the whole sign-off run: 2.41 uW analog and 0.80 uW for the
+     - dc bench at tt, code 128, in the whole sign-off run: 2.47 uW analog and 0.99 uW for the
        flip-flop.
    * - DR7
      - OTA gate current of 5 pA to 16 pA at ff and 70 C through about 24 MOhm of ladder is 0.03
@@ -82,7 +84,95 @@ Findings on the plan
      - Lesser
      - Budgeted at 0.1 LSB, with an input pair of 4 um by 1 um a side.
      - ``signoff sim`` of dc at ff_hot, untrimmed: -0.027, +0.081 and +0.076 LSB at codes 40,
-       128 and 216, which hold the offset as well. The model's own term is not built yet.
+       128 and 216, which hold the offset as well (schematic, first two-stage OTA). The trim
+       readings now add this term (DR10). The model's own term is not built yet.
+
+Findings on the chain
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 24 34
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and the recorded figure
+   * - DR8
+     - The start-up bench could not fail: with the start-up branch removed (planted fault
+       ``startup_open``) the beta multiplier still started on leakage during the 100 us supply
+       ramp, at every corner and at 0 C and 70 C.
+     - Serious
+     - The bench releases the bias from its zero-current state with the supply already up, and
+       also ramps the supply over 1 ms, at 0 C and 70 C, and prints ``start_us``, the time to 90%
+       of the final bias current. The zero-current state does not hold without the start-up
+       branch (it leaves on leakage in 1.3 us to 256 us); the analysis is in the design notes.
+       The bench gives no start time unless its operating point held the zero-current state.
+       The circuit was not changed.
+     - Project row ``start_time`` (at most 0.3 us): at most 0.071 us (ss_cold, 0 C) in the whole
+       sign-off run. ``startup_open`` is caught by that row at every corner, at 1.41 us to
+       256 us.
+   * - DR9
+     - ``ota_loop`` at 75 mV gave 30.4 dB at ff_hot, 47 dB at tt and 54 dB at ss_cold, against
+       the plan's 70 dB.
+     - Serious
+     - The first stage is now a PMOS pair folded into NMOS cascodes over NMOS sinks with a
+       self-cascode PMOS load, followed by a PMOS common-source stage, so the first stage's
+       output sits near vdda at every input level. This replaces the plan's two-stage Miller
+       OTA with an NMOS second stage.
+     - Project row ``ota_gain`` (at least 60 dB at 75, 300 and 525 mV): at least 74.5 dB
+       (ff_hot, 75 mV) in the whole sign-off run, with PSRR of at least 87.8 dB from the same
+       ``ota_loop`` runs (ff_hot, 75 mV). ``make crossings``: at least 73.8 dB
+       (ff at 70 C and 1.08 V, 75 mV), phase margin at least 79.1 degrees and PSRR at least
+       83.1 dB there.
+   * - DR10
+     - A trim reading left out the OTA's input current times the ladder's series resistance
+       (about 0.06 LSB at ff_hot, 75 mV), and its agreement with the dc bench had been shown at
+       tt alone.
+     - Lesser
+     - Each reading subtracts the ladder's DC drop from an operating point of the ladder, bias
+       and OTA at the reading's corner, supply and temperature, and the trim log prints it as
+       ``input_drop_lsb``.
+     - ``make reading-agreement`` (recorded in the doc folder), on the extracted cells: the
+       reading and the dc bench differ by at most 0.018 LSB (ff_hot, code 40) over codes 40, 128
+       and 216 at ss_cold and ff_hot, against 0.05 LSB. The drop is -0.0009 LSB to -0.0213 LSB
+       there.
+   * - DR11
+     - About one chain run in 30 to 50 stopped with "Timestep too small" just after a modulator
+       output event.
+     - Serious
+     - Not fixed at its cause. ``make stop-repro`` runs a plain deck cut from a stopped reading,
+       which stops at 4.94006 us on every run, and the design notes give what it shows and what
+       was tried. Trim readings that stop are run again and every trim log prints
+       ``retried_readings``; every deck bench prints ``retried_runs = 0``, and a deck bench that
+       stops prints an error line and no figure, so its row fails.
+     - In the whole sign-off run 2 of the 33 trim runs retried one reading each, and no deck
+       bench stopped. Listed as open in the pending list.
+   * - DR12
+     - The driver's rise minus fall delay was 0.105 ns at ss, 0 C and 1.32 V (budget 0.1 ns)
+       and changed by -0.055 ns from 27 C and 1.2 V to 70 C and 1.08 V (budget 0.05 ns).
+     - Serious
+     - The flip-flop's qb stage pulls qb down through an 8 um NMOS, and the pull-up is 56 um in
+       8 fingers against a 3.2 um pull-down. The layout places the pull-up and pull-down as
+       mirror images about one middle line, with their first contact columns at the same
+       distance from it.
+     - ``make driver-skew`` on the extracted driver (flip-flop on its schematic) at tt, ss, ff,
+       sf and fs: at most 0.0996 ns (ss, 0 C, 1.32 V) and a change of at most -0.047 ns (ss,
+       70 C, 1.08 V).
+   * - DR13
+     - The crossings had never been simulated: ss at 0 C and 1.32 V, ff at 70 C and 1.08 V, ss
+       MOS with bcs passives and ff MOS with wcs passives, and sf and fs for the driver and the
+       flip-flop.
+     - Serious
+     - Each block's shortest bench runs once at each crossing, outside CI.
+     - ``make crossings`` on the extracted cells, recorded in the doc folder. Every point ran
+       and met its row: driver skew from -0.052 ns (ff, 70 C, 1.08 V) to 0.0996 ns (ss, 0 C,
+       1.32 V); OTA gain at least 73.8 dB and phase margin at least 79.1 degrees; the bias and
+       OTA start at every crossing at 0 C and 70 C, within 0.072 us from zero current; ripple at
+       code 129 at most 0.269 LSB (ff, 70 C, 1.08 V). The first run found the startup bench's
+       zero-current hold lost at ss, 0 C and 1.32 V; the bench was mended (design notes) and
+       the run repeated.
 
 Later cases
 -----------

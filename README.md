@@ -1,6 +1,6 @@
 # BITRIM
 
-BITRIM is a trimmed 8-bit programmable bias reference on IHP SG13G2. It sets one bias line at code/256 of a 0.6 V reference rail. The 8-bit code plus a signed 5-bit trim word drives a first-order pulse-density modulator, a transistor-level flip-flop retimes the stream, and an inverter on the rail drives a fourth-order passive RC ladder. A unity-gain Miller OTA with its own beta-multiplier bias buffers the ladder output onto a 20 pF load. The DC gain from the rail to the ladder output is one, so the accuracy is set by the stream's edges, the driver's on-resistance and the OTA's offset, and the offset is trimmed out at code 128.
+BITRIM is a trimmed 8-bit programmable bias reference on IHP SG13G2. It sets one bias line at code/256 of a 0.6 V reference rail. The 8-bit code plus a signed 5-bit trim word drives a first-order pulse-density modulator, a transistor-level flip-flop retimes the stream, and an inverter on the rail drives a fourth-order passive RC ladder. A unity-gain two-stage Miller OTA, with a folded-cascode first stage and its own beta-multiplier bias, buffers the ladder output onto a 20 pF load. The DC gain from the rail to the ladder output is one, so the accuracy is set by the stream's edges, the driver's on-resistance and the OTA's offset, and the offset is trimmed out at code 128.
 
 ```
 code[7:0] ─┐
@@ -12,25 +12,55 @@ clk 8 MHz ─────────┴─────────────�
 
 ## Results
 
-Every figure below comes from the schematic netlists with estimated wire loads (no block is drawn yet), from the whole run `signoff run signoff/bitrim.toml` of this revision. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, slow resistors and capacitors) and ff_hot (1.32 V, 70 C, fast resistors and capacitors).
+Two whole runs of this revision give the figures below. **Extracted** is `signoff run signoff/bitrim.toml`: the driver, ladder, OTA and bias are simulated from the netlists that signoff extracts from their drawn layouts, and the flip-flop from its schematic. **Schematic** is `make schematic-run`, the same benches and limits with every cell on its xschem schematic (recorded in `doc/schematic_run.txt`). The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, slow resistors and capacitors) and ff_hot (1.32 V, 70 C, fast resistors and capacitors).
 
-| Row | Limit | Result | Where |
+| Row | Limit | Schematic | Extracted | Where (extracted) |
+|---|---|---|---|---|
+| Output error at codes 40, 128 and 216, untrimmed | within 1 LSB at tt | 0.035 LSB | 0.020 LSB | tt, code 40 |
+| Worst error at codes 40, 128 and 216 after trim | within 1 LSB | no value [1] | 0.055 LSB | ff_hot |
+| Error at code 128 after trim, 1.08 V and 1.32 V at 0 C and 70 C, 10 mismatch samples | within 1 LSB | no value [1] | -0.546 LSB | ss_cold, sample 7 |
+| Change of trimmed code 128 to the worst end, 3 sigma over mismatch (project row) | within 0.5 LSB | no value [1] | 0.190 LSB | ss_cold |
+| Error at code 128 before trim, 3 sigma (reported) | none | no value [1] | -3.16 LSB | tt |
+| Ripple peak to peak at codes 33, 129 and 223 | at most 0.5 LSB | 0.282 LSB | 0.270 LSB | ff_hot, code 129 |
+| Settling from code 32 to code 224 within 1 LSB | at most 300 us | 177 us | 179 us | ss_cold |
+| OTA phase margin with 20 pF at 75, 300 and 525 mV | at least 55 deg | 80.4 deg | 77.5 deg | ff_hot, 525 mV |
+| OTA DC loop gain at 75, 300 and 525 mV (project row) | at least 60 dB | 73.9 dB | 74.5 dB | ff_hot, 75 mV |
+| Bias start from zero current with the supply up, 0 C and 70 C (project row) | at most 0.3 us | 0.08 us [2] | 0.071 us | ss_cold, 0 C |
+| Bias and OTA start, from zero current with the supply up and on a 1 ms ramp from zero, 0 C and 70 C | starts | starts | starts | every corner |
+| Analog power (bias, OTA, driver, ladder) at code 128 | at most 6 uW (stretch 4 uW) | 2.44 uW | 2.47 uW | tt |
+| Retiming flip-flop power at code 128 (reported) | none | 1.01 uW | 0.99 uW | tt |
+
+[1] On the schematic netlists 9 of the 33 trim runs stopped, each on an operating point that ngspice reached only by source stepping after gmin stepping failed (at an internal node of the OTA's resistor units), which the trim bench treats as an error. The extracted runs reach every operating point by gmin stepping. This is listed in `signoff/pending`.
+[2] The schematic run used the startup deck before its 1 TOhm node shunt and its check of the zero-current hold were added; see the design notes.
+
+INL after trim and the model's agreement with the transistors have no figure yet: the Python model is not built. The same extracted run gives the OTA a PSRR of at least 87.8 dB (ff_hot, 75 mV, from `ota_loop`), and catches both planted circuit faults: `nulling_bypassed` at 43.2 degrees of phase margin and `startup_open` at 1.41 us to 256 us of start time.
+
+### Drawn cells
+
+Each drawn cell is one Magic Tcl script under `layout/`, signed off in a configuration of its own from its extracted netlist (`signoff run` of each, this revision; every one ends SIGNOFF PASS).
+
+| Cell | Matching | Area | Configuration and its row |
 |---|---|---|---|
-| Output error at codes 40, 128 and 216, untrimmed | within 1 LSB at tt | -0.023 LSB | tt, code 40 |
-| Worst error at codes 40, 128 and 216 after trim | within 1 LSB | -0.095 LSB | ff_hot |
-| Error at code 128 after trim, 1.08 V and 1.32 V at 0 C and 70 C, 10 mismatch samples | within 1 LSB | -0.54 LSB | ss_cold, sample 9 |
-| Change of trimmed code 128 to the worst end, 3 sigma over mismatch | within 0.5 LSB | 0.18 LSB | ss_cold |
-| Error at code 128 before trim, mean and 3 sigma (reported) | none | -1.96 LSB | tt |
-| Ripple peak to peak at codes 33, 129 and 223 | at most 0.5 LSB | 0.27 LSB | ff_hot, code 129 |
-| Settling from code 32 to code 224 within 1 LSB | at most 300 us | 180 us | ss_cold (124 us at tt) |
-| OTA phase margin with 20 pF at 75, 300 and 525 mV | at least 55 deg | 66.1 deg | ff_hot, 525 mV |
-| Start-up from a supply ramped from zero at 0 C and 70 C | starts | starts | every corner |
-| Analog power (bias, OTA, driver, ladder) at code 128 | at most 6 uW (stretch 4 uW) | 2.41 uW | tt |
-| Retiming flip-flop power at code 128 (reported) | none | 0.80 uW | tt |
+| bitrim_driver | pull-up and pull-down mirrored about one middle line | 104 um2 | `bitrim_driver`: average level into the ladder at codes 40, 128 and 216 within 1 LSB, worst -0.325 LSB (ff_hot, code 128); planted layout fault `driver_outer_source_open` caught by LVS |
+| bitrim_ladder | 58 rhigh units of 91.73 um, 14 cap_cmim units | 15,493 um2 | `bitrim_ladder`: ripple through the drawn driver at most 0.5 LSB, 0.290 LSB (ff_hot, code 129) |
+| bitrim_ota | common-centroid input pair and mirror units with dummies | 7,324 um2 | `bitrim_ota` (with the bias): phase margin at least 55 deg, 77.5 deg (ff_hot, 525 mV) |
+| bitrim_bias | common-centroid 1:8 pair with dummies | 1,623 um2 | in `bitrim_ota` |
 
-The rows on mismatch come from `signoff sim signoff/bitrim.toml trim --samples 10`, which runs the same 33 trim runs as the whole sign-off run. INL and the model's agreement with the transistors have no figure yet.
+![driver](doc/bitrim_driver.png) ![ladder](doc/bitrim_ladder.png) ![OTA](doc/bitrim_ota.png) ![bias](doc/bitrim_bias.png)
 
-The Python model, the modulator's own testbench and flow, and the layouts are not built yet. They and every unmet figure are listed in `signoff/pending`, which CI prints.
+`layout/rules.py` measures two of the kit's rules on every drawn GDS in CI: the distance from every N+ area outside a well to a substrate tie (LU.b, 20 um), and the space beside wide Metal1 to TopMetal2 lines; it finds no violation in the four cells.
+
+### Recorded runs outside CI
+
+| Command | What it records | Result |
+|---|---|---|
+| `make driver-skew` | driver rise minus fall delay over tt, ss, ff, sf and fs, 0, 27 and 70 C, 1.08 to 1.32 V, extracted driver (`doc/driver_skew.txt`) | at most 0.0996 ns (budget 0.1 ns); change at most -0.047 ns (budget 0.05 ns) |
+| `make crossings` | each block's shortest bench at the crossings, extracted cells (`doc/crossings.txt`) | every point ran and met its row: skew 0.0996 ns to -0.052 ns, OTA gain at least 73.8 dB and phase margin at least 79.1 deg, start within 0.072 us, ripple at most 0.269 LSB |
+| `make reading-agreement` | trim readings against the dc bench at codes 40, 128 and 216, ss_cold and ff_hot, extracted cells (`doc/reading_agreement.txt`) | differ by at most 0.018 LSB (limit 0.05 LSB) |
+| `make schematic-run` | the chain's whole run on schematics (`doc/schematic_run.txt`) | the schematic column above |
+| `make stop-repro` | a chain reading that stops on a too-small time step | stops at 4.94006 us; the cause is open |
+
+The Python model, the modulator's own testbench and flow, and the datasheet are not built yet. They and every unmet figure are listed in `signoff/pending`, which CI prints.
 
 ## Use
 
@@ -46,7 +76,9 @@ Both build what they need from source (xschem netlists of the leaf cells and the
 
 The project needs ngspice with d_cosim and OSDI, Verilator, xschem, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), Python 3 with pytest, and `signoff`, the sign-off command installed on this machine. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-A whole `signoff run` took 14 minutes of wall time on 8 cores (856 s), inside the 30 minutes that CI aims at. About 300 chain transients make up most of it, and the 33 trim runs alone take 11 minutes.
+The whole `signoff run signoff/bitrim.toml` took 41 minutes of wall time on 8 cores (293 CPU minutes) on the extracted cells, and CI prints its own wall time at the end. That is above the 30 minutes that CI aims at, and it stands in `signoff/pending`. About 300 chain transients make up most of it; each extracted resistor unit adds to every one of them, and the main job's dc run alone takes about 6 minutes.
+
+`make layout` draws the four cells into `build/gds/` (Magic, then `layout/rhigh_layers.py`, which adds the layers that Magic leaves out of rhigh), `make rules` measures them, and `make plots` redraws the pictures in `doc/`.
 
 ## Files
 
@@ -56,11 +88,12 @@ A whole `signoff run` took 14 minutes of wall time on 8 cores (856 s), inside th
 | `spice/bitrim.spice` | The macro `bitrim` above the leaf cells |
 | `spice/bitrim_logic.spice` | The modulator in the benches, through d_cosim |
 | `rtl/` | `bitrim_modulator` in SystemVerilog and its single-vector co-simulation wrapper |
-| `benches/` | ngspice decks and the trim command, `chain.inc` for the settled chain |
+| `benches/` | ngspice decks and the trim command, `chain.inc` for the settled chain, and the scripts of the recorded runs (`crossings.toml` adds the crossing corners) |
 | `bitrim/` | Production trim routine and the trim bench's readings, in Python |
 | `tests/` | Unit tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | Configuration, locked limits and the pending list |
-| `doc/` | Design review and design notes |
+| `layout/` | One Magic Tcl script a drawn cell, the rhigh layer fix-up, the rule script and the picture script |
+| `doc/` | Design review, design notes, the recorded runs outside CI and a picture of each drawn cell |
 
 ## Trim
 

@@ -21,9 +21,17 @@ Each entry is a failure met while building BITRIM, with its cause and the fix.
 - **The settled start still moved 0.2 LSB between stream periods.** With every ladder node at its mean level and the flip-flop starting low, the dc bench at code 128 and tt failed its own settling check (0.205 LSB between the periods after 32 us). Two things excited the ladder's slow mode, whose time constant is about 20 us at tt. The first slot was a zero, while a stream period always ends on a carry, and the first node started at its mean although its ripple puts it below the mean at the start of a period. We now start the flip-flop holding a one, and start the first node at level - vrail T / tau1 (128 - code + g/2) / 256, where g is gcd(code, 256), which is where a long run would leave it. An ideal stream into the schematic ladder then moves less than 0.01 LSB between the second and third periods at codes 40, 128, 129 and 216. The first node's time constant tau1 in that formula is 6.0 us at tt, but the ladder's RC moves by 0.61 to 1.46 over the corners, and with 64 us of warm-up the ripple bench at ss_cold, code 223 still moved 0.0204 LSB. tau1 is now set to 8 us, near its ss_cold value, where the slow mode decays slowest.
 - **A clock shift made the first slot short.** We moved the clock 15 ns earlier on a misread of the driver's delay. The driver actually follows the falling clock edge within 0.5 ns, so the first slot lost 15 ns and code 40 at tt moved 0.029 LSB between periods. The clock is back at its first falling edge at 125 ns.
 - **Transients stop on a too-small time step after a modulator event.** Chain runs stop at random with "Timestep too small, cause unrecorded", with gear or trapezoidal integration and with every tolerance, step limit (none, 20 ns, 5 ns, 1 ns) and d_cosim output delay we tried. In each of two whole sign-off runs, 11 of about 300 chain runs stopped. With the default 1 ns delays every stop came 2.5 ns to 2.8 ns after a rising clock edge, and with a 10 ns d_cosim delay the stops moved to 11 ns after the edge, so they follow the modulator's output event into the dac_bridge, where nothing analog is moving yet. The same deck stops at the same point on every run, so a stopped run is a fixed outcome of its deck and options rather than noise. We keep a 20 ns step limit, a trim reading that stops is run again with a 10 ns limit and then with trapezoidal integration (every log is kept), and a bench run that stops is listed as pending with its time. One ff_hot reading stopped at 20 ns, 16 ns and 12 ns alike and ran at 10 ns and with trapezoidal integration, both within 0.001 LSB of each other. Every chain bench also prints an error line when its transient stops short, because the measures still returned values over the part that ran.
+- **The stopped transient has no fix at its cause yet.** `make stop-repro` runs a trim reading cut from a stopped ff_hot run (mismatch sample 3, 1.32 V, 70 C) as a plain deck, and it stops at 4.94006 us on every run. The step that ngspice reports, 2.5e-20 s, is its minimum step (1e-11 of the 20 ns step limit) divided by eight, so the step was cut after Newton's iteration failed to converge at the minimum step, about 0.55 ns into the dac_bridge's output ramp, while the flip-flop's input is still below its threshold. No single node is recorded. A 25 ns d_cosim delay still stopped 5 of 88 readings, at points that moved with the event; a 1e13 ohm rshunt on every node left 1 stop in 175, and a Newton iteration limit of 100 changed nothing. Every change to the deck or its options removes the stop of a given deck and may add one elsewhere, so none of them is a fix. The stops stay at about 2% to 5% of ff_hot trim readings. Trim readings are run again (10 ns step limit, then trapezoidal integration) and every log prints `retried_readings`; a deck bench that stops prints an error line and gives no figure, so its row fails. The open cause is listed in the pending list.
+- **Trim readings on the schematic stop on their operating point.** `make schematic-run` (every cell on its schematic) lost 9 of its 33 trim runs: the operating point of a reading or of its ladder-drop deck failed dynamic and true gmin stepping, with a singular matrix at an internal node of one of the OTA's resistor units, and converged only by source stepping. The trim bench takes any "failed" in a log as an error, so those runs gave no figure. Every chain operating point needs gmin stepping, and on the extracted netlists it completes (no trim run of the whole sign-off run, and none of the 18 operating points of `make reading-agreement`, needed more). The cause is open: a node shunt as in the startup bench, or node sets at the settled levels, would give those nodes a DC path, but the chain's figures would then have to be run again, and the fix is listed as pending.
 - **The step bench reported 3 us to 9 us of settling.** In ngspice's control language a `>` inside `let` is output redirection, so `let outside = abs(v(out) - settled) > lsb` wrote a file named lsb and left the deviation itself in `outside`. Every comparison in the benches now uses `gt` and `lt`. The step then settles in 124 us at tt, 180 us at ss_cold and 77 us at ff_hot (`signoff sim` of step at each corner, schematic).
 - **An initial condition on the output biased the trim readings by 0.6 LSB.** The output node was held at the ladder level during the operating point, so the OTA started away from its own balance and took several microseconds to recover. A trim reading averaged from 1 us to 5 us at ss_cold read the buffer 1.4 mV low. The output now has no initial condition, so the operating point places it at the buffer's own offset (-0.03 mV in the same reading).
 - **The trim reading could not average a differential voltage.** `meas avg v(out,xdut.lad)` is refused by ngspice's measure, so the reading now averages the two nodes apart.
+
+## Driver and flip-flop
+
+- **The driver's rise minus fall delay missed its budget at the ss process.** `make driver-skew` on the schematic gave 0.105 ns at ss, 0 C and 1.32 V against 0.1 ns, and a change of -0.055 ns from 27 C and 1.2 V to 70 C and 1.08 V against 0.05 ns. The pull-up has only the 0.6 V rail as gate drive, so it conducts only once qb is within about 0.15 V of ground, and its delay follows the PMOS threshold: slow at ss and cold, fast at sf and hot. The qb stage's NMOS is now 8 um, so qb reaches ground fast, the slave input is 1.65 um PMOS and 1.1 um NMOS, and the pull-up is 56 um in 8 fingers. The extracted driver then gives at most 0.0996 ns (ss, 0 C, 1.32 V) and a change of at most -0.047 ns (ss, 70 C, 1.08 V) over tt, ss, ff, sf and fs (`make driver-skew`, extracted driver, schematic flip-flop). A 2.4 um pull-down centred the skew better (0.083 ns at worst) but moved the change to -0.054 ns, so the pull-down stays 3.2 um.
+- **A first cut drew the pull-down as 8 fingers of 0.4 um.** The layout's drain and source straps cross every finger and need fingers of at least 1.1 um, which the script checks. The pull-down is two fingers of 1.6 um. On the schematic that moved the worst skew from 0.095 ns to 0.101 ns, because two wide fingers give less on-resistance than eight narrow ones of the same total width in the kit's model, and the wider pull-up above brought it back.
+- **The driver carried an estimated wire load.** The 5 fF load on the output stood in for wiring before the cell was drawn, and LVS refuses it as an element that can't be drawn. It is gone, and every bench now simulates the extracted driver.
 
 ## OTA and bias
 
@@ -38,6 +46,7 @@ Each entry is a failure met while building BITRIM, with its cause and the fix.
 - **Short NMOS units lost the fold nodes.** With 2 um long sink units, the output sink current rose about 50% from 75 mV to 525 mV and pulled the fold nodes to about 0.1 V. The units stay 8 um long.
 - **The zero-current state of the bias does not hold.** Held at vbp = vdda and vbn = 0, every loop device still conducts a little at zero gate drive, and the 8:1 loop gain is above one, so the beta multiplier leaves that state on leakage alone, in 1.3 us (ff, 70 C) to 256 us (ss, 0 C) without its start-up branch. On a 1 ms ramp it starts at low supply with or without the injector. The start-up branch is still what makes the start fast: released from the zero-current state with the supply up, the bias reaches 90% of its current within 0.08 us at every corner and at 0 C and 70 C. The project row `start_time` holds that time within 0.3 us, and the planted fault `startup_open` misses it at every corner.
 - **`uic` did not hold the zero-current state.** With `.ic` and `uic`, vbp fell from 1.32 V to 1.07 V within 1 ns, because every other node started at zero, and the faulted bias then started within 0.3 us. The bench now applies the `.ic` to the operating point alone and releases it at the first transient step.
+- **A start time of zero at a crossing.** At ss, 0 C and 1.32 V (`make crossings`) the startup bench gave 0 us. With no current anywhere, nodes between series devices in the OTA float, the operating point found the matrix singular, and ngspice fell back to a transient start that dropped the hold on vbp and vbn, so the bias began already running. The bench now puts a 1 TOhm shunt on every node, which gives those nodes a DC path and adds about 1 pA beside 300 nA of bias, and it gives no start time, with an error line, unless the operating point held vbp within 10 mV of vdda and vbn within 10 mV of ground. A first version of that check asked for a loop current below a tenth of its final value, but at ff, 70 C and wcs resistors the held loop leaks 12% of its final current at zero gate drive, so the check now reads the held nodes themselves. The start takes at most 0.071 us at the sign-off corners, and the planted fault `startup_open` still takes 1.4 us to 256 us (`signoff sim` of startup at tt, ss_cold and ff_hot, extracted bias and OTA, with and without the fault's patch).
 - **A start time came out negative.** `meas ... when ... rise=1` interpolated a crossing inside the first time step. The bench takes the first time point at or above 90% instead.
 - **The start-up fault was not caught.** With the injector's drain left open (the planted fault startup_open), the beta multiplier still started on leakage at every corner and at 0 C and 70 C, between 25 us and 91 us into a 100 us ramp, and the old startup bench could not tell the two apart. The start from the zero-current state above now tells them apart.
 
@@ -58,3 +67,4 @@ Each entry is a failure met while building BITRIM, with its cause and the fix.
 - **The kit's via procedures drew nothing.** `sg13g2::via1_draw` and `via2_draw` read the box in internal units, so under `units microns` they drew nothing. The scripts switch units around those calls.
 - **The capacitor generator joins bottom plates only within a column.** Metal5 fill now covers each array and the gaps between arrays.
 - **Extracted ladder transients ran fifteen times slower.** Magic extracts each rhigh body as a net of its own, and 172 floating nets slowed ngspice's default sparse solver (13 min 41 s against 55 s for three ff_hot runs). The configurations use KLU, and any `.noise` deck must set `.option sparse`, because KLU breaks `.noise`.
+- **The chain ran slowly on the extracted ladder.** Each rhigh unit is a model instance with its own internal nodes, and the dc bench at tt, code 128 took 10 min with 172 units of 30.82 um. The ladder now uses 58 units of 91.73 um in two columns, and the same run takes 5 min 40 s (`signoff sim` of dc at tt, extracted driver, ladder, OTA and bias). The ladder's ripple at ff_hot and code 129 went from 0.272 LSB to 0.291 LSB (`signoff run` of bitrim_ladder, extracted). With the OTA and bias on their schematics the same run takes 3 min 31 s, so their 45 extracted resistor units and finger devices are the next cost.
