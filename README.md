@@ -76,7 +76,7 @@ Both build what they need from source (xschem netlists of the leaf cells and the
 
 The project needs ngspice with d_cosim and OSDI, Verilator, xschem, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), Python 3 with pytest, and `signoff`, the sign-off command installed on this machine. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-The whole `signoff run signoff/bitrim.toml` took 41 minutes of wall time on 8 cores (293 CPU minutes) on the extracted cells, and CI prints its own wall time at the end. That is above the 30 minutes that CI aims at, and it stands in `signoff/pending`. About 300 chain transients make up most of it; each extracted resistor unit adds to every one of them, and the main job's dc run alone takes about 6 minutes.
+The whole `signoff run signoff/bitrim.toml` took 41 minutes of wall time on 8 cores (293 CPU minutes) on the extracted cells, and the whole `.ci/run` on a clean clone with an empty HOME took 40 minutes (2404 s). That is above the 30 minutes that CI aims at, and it stands in `signoff/pending`. About 300 chain transients make up most of it; each extracted resistor unit adds to every one of them, and the main job's dc run alone takes about 6 minutes.
 
 `make layout` draws the four cells into `build/gds/` (Magic, then `layout/rhigh_layers.py`, which adds the layers that Magic leaves out of rhigh), `make rules` measures them, and `make plots` redraws the pictures in `doc/`.
 
