@@ -5,7 +5,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from sweep import PointError, point, table
+from sweep import PointError, largest, point, table
 
 BENCH = "driver_edges"
 SIGNOFF = "signoff/bitrim.toml"
@@ -71,11 +71,6 @@ def resistances(results):
             if place[:2] == (corner, temperature) and found for name in ("ron_up_ohm", "ron_down_ohm")]
 
 
-def worst(values):
-    """The (value, place) pair of largest magnitude, or None when there is none."""
-    return max(values, key=lambda item: abs(item[0]), default=None)
-
-
 def where(place):
     corner, temperature, supply = place
     return f"{corner} {temperature} C {supply} V"
@@ -125,7 +120,7 @@ def main():
     for name, values, budget, unit in (("skew", skews(results), SKEW_NS, "ns"),
                                        ("drift", drifts(results), DRIFT_NS, "ns"),
                                        ("on-resistance", resistances(results), RON_OHM, "Ohm")):
-        found = worst(values)
+        found = largest(values)
         if found is None:
             lines.append(f"Worst {name} unknown, no point to judge it.")
             over.append(name)

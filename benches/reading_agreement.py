@@ -4,7 +4,7 @@ import argparse
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from sweep import PointError, point, table
+from sweep import PointError, largest, point, table
 
 CONFIG = "signoff/bitrim.toml"
 CORNERS = ("ss_cold", "ff_hot")
@@ -27,11 +27,6 @@ def attempt(place):
         return compare(place), ""
     except PointError as error:
         return None, str(error)
-
-
-def largest(differences):
-    """The (difference, place) pair of largest magnitude, or None when there is none."""
-    return max(differences, key=lambda item: abs(item[0]), default=None)
 
 
 def main():

@@ -49,3 +49,8 @@ def table(path, lines, failed):
     Path(path).write_text(text)
     print(text)
     return 1 if failed else 0
+
+
+def largest(values):
+    """The (value, place) pair of largest magnitude, or None when there is none."""
+    return max(values, key=lambda item: abs(item[0]), default=None)

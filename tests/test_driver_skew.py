@@ -11,16 +11,16 @@ def figures(skew, up=300.0, down=250.0):
             "ron_up_ohm": up, "ron_down_ohm": down, "logic_uw": 1.0}
 
 
-def test_worst_takes_the_largest_magnitude_in_either_order():
+def test_largest_takes_the_largest_magnitude_in_either_order():
     values = [(0.06, "a"), (-0.08, "b"), (0.02, "c")]
-    assert driver_skew.worst(values) == (-0.08, "b")
-    assert driver_skew.worst(list(reversed(values))) == (-0.08, "b")
-    assert driver_skew.worst([(0.09, "a"), (-0.05, "b")]) == (0.09, "a")
-    assert driver_skew.worst([(-0.05, "b"), (0.09, "a")]) == (0.09, "a")
+    assert driver_skew.largest(values) == (-0.08, "b")
+    assert driver_skew.largest(list(reversed(values))) == (-0.08, "b")
+    assert driver_skew.largest([(0.09, "a"), (-0.05, "b")]) == (0.09, "a")
+    assert driver_skew.largest([(-0.05, "b"), (0.09, "a")]) == (0.09, "a")
 
 
-def test_worst_of_nothing_is_none():
-    assert driver_skew.worst([]) is None
+def test_largest_of_nothing_is_none():
+    assert driver_skew.largest([]) is None
 
 
 def test_drift_is_taken_from_the_same_corner_at_27_c_and_1_2_v():
