@@ -21,17 +21,20 @@ VERIFY_CODES = (40, 128, 216)
 ENDS = [(vdd, temp) for vdd in (1.08, 1.32) for temp in (0.0, 70.0)]
 WARM = 1e-6
 
-# A reading averages the driver output over whole repeats of its stream, which
-# is the DC the ladder settles to, for at least 4 us, because the integration
-# error of single edges scatters a 250 ns average by up to 0.08 LSB.
+# A reading is the driver's average into the ladder over whole repeats of its stream, which is
+# the DC the ladder settles to, taken for at least 4 us, because the integration error of single
+# edges scatters a 250 ns average by up to 0.08 LSB; less the ladder's drop from the OTA's input
+# current; plus the buffer's own offset at that level. The transient holds the stream path alone
+# (flip-flop, driver and ladder), because the buffer's hundred transistors would otherwise be
+# solved at every time step of every clock edge for a DC figure; the buffer is read from an
+# operating point of the whole macro (BUFFER below). Both decks hold the macro's devices in the
+# same order, so one mismatch sample draws the same values in both.
 CONTROL = """
 .control
-save v(xdut.drv) v(xdut.lad) v(out)
+save v(xdut.drv)
 tran 1n {stop:g} 0 {limit}
 meas tran drive avg v(xdut.drv) from={warm:g} to={stop:g}
-meas tran output avg v(out) from={warm:g} to={stop:g}
-meas tran input avg v(xdut.lad) from={warm:g} to={stop:g}
-let reading = drive + output - input
+let reading = drive
 print reading
 .endc
 """
@@ -50,24 +53,34 @@ def inline(path):
 
 
 CHAIN = inline(ROOT / "benches" / "chain.inc")
+try:
+    STREAM = readings.stream_path((ROOT / "spice" / "bitrim.spice").read_text(), CHAIN)
+except readings.ReadingError as error:
+    raise SystemExit(f"trim: {error}") from None
 RETRIES = []
 DROPS = []
 
 # The OTA's gate current flows through the whole ladder, so the ladder output sits below the
-# driver's average by that current times the ladder's resistance. No capacitor carries DC, so
-# an operating point of the ladder and buffer alone gives the drop. Its mismatch draw is not the
-# chain's, which is harmless because gate leakage follows device area and not threshold.
-DROP = """
+# driver's average by that current times the ladder's resistance, and the buffer adds its offset.
+# No capacitor carries DC, so an operating point of the macro, its ladder input held at the
+# reading's level, gives both. The clock and stream are held low, and the driver's stage only
+# loads the holding source.
+BUFFER = """
 vdda vdda 0 {{vdd}}
-vsource source 0 {level:.9f}
-xlad source ladder 0 bitrim_ladder
-xbias vdda 0 vbp bitrim_bias
-xota vdda 0 vbp ladder out out bitrim_ota
+vddd vddd 0 {{vdd}}
+vrail vrail 0 {{vrail}}
+vclk clk 0 0
+vbit bit 0 0
+xdut vdda vddd 0 vrail clk bit out bitrim
 cload out 0 20p
+vhold hold 0 {level:.9f}
+rhold hold xdut.drv 1m
 .control
 op
-let drop = v(source) - v(ladder)
+let drop = v(xdut.drv) - v(xdut.lad)
+let offset = v(out) - v(xdut.lad)
 print drop
+print offset
 .endc
 """
 ATTEMPTS = (("20n", "gear"), ("10n", "gear"), ("20n", "trap"))
@@ -89,23 +102,26 @@ def read(code, trim_word, vdd, temp):
         name = f"{first}_retry{attempt}"
         log = simulate(name, code, trim_word, vdd, temp, limit, method)
     try:
-        return readings.reading(log, temp) - input_drop(code, trim_word, vdd, temp)
+        drop, offset = buffer(code, trim_word, vdd, temp)
+        return readings.reading(log, temp) - drop + offset
     except readings.ReadingError as error:
         raise SystemExit(f"trim: reading {name}: {error}, see {name}.log") from None
 
 
-def input_drop(code, trim_word, vdd, temp):
-    """The ladder's DC drop from the OTA's input current, from an operating point of the ladder and buffer."""
-    name = f"drop_{code}_{trim_word}_{vdd:g}_{temp:g}"
+def buffer(code, trim_word, vdd, temp):
+    """The ladder's DC drop from the OTA's input current and the buffer's offset, from an
+    operating point of the macro with its ladder input held at the reading's level."""
+    name = f"buffer_{code}_{trim_word}_{vdd:g}_{temp:g}"
     level = RAIL * readings.level(code, trim_word) / trim.CODES
     deck = RUN / f"{name}.sp"
     deck.write_text("\n".join([
-        f"BITRIM ladder drop at code {code}, trim {trim_word}, {vdd:g} V, {temp:g} C",
+        f"BITRIM ladder drop and buffer offset at code {code}, trim {trim_word}, {vdd:g} V, {temp:g} C",
         f".include {HEADER}",
         f".include {NETLIST}",
+        f".include {ROOT / 'spice' / 'bitrim.spice'}",
         f".param vdd={vdd}",
         f".temp {temp}",
-        DROP.format(level=level),
+        BUFFER.format(level=level),
         ".end",
         "",
     ]))
@@ -113,24 +129,25 @@ def input_drop(code, trim_word, vdd, temp):
     log = done.stdout + done.stderr
     (RUN / f"{name}.log").write_text(log)
     if done.returncode:
-        raise SystemExit(f"trim: drop {name}: ngspice exited with {done.returncode}")
+        raise SystemExit(f"trim: buffer {name}: ngspice exited with {done.returncode}")
     try:
         drop = readings.reading(log, temp, "drop")
+        offset = readings.reading(log, temp, "offset")
     except readings.ReadingError as error:
-        raise SystemExit(f"trim: drop {name}: {error}, see {name}.log") from None
+        raise SystemExit(f"trim: buffer {name}: {error}, see {name}.log") from None
     DROPS.append(drop / (RAIL / trim.CODES))
-    return drop
+    return drop, offset
 
 
 def simulate(name, code, trim_word, vdd, temp, limit, method="gear"):
     """Run one reading deck and return its log."""
     deck = RUN / f"{name}.sp"
     deck.write_text("\n".join([
-        f"BITRIM trim reading at code {code}, trim {trim_word}, {vdd:g} V, {temp:g} C",
+        f"BITRIM stream path reading at code {code}, trim {trim_word}, {vdd:g} V, {temp:g} C",
         f".include {HEADER}",
         "" if method == "gear" else f".option method={method}",
         f".include {NETLIST}",
-        CHAIN,
+        STREAM,
         f".param vdd={vdd} code={code} trim={trim_word}",
         f".temp {temp}",
         CONTROL.format(warm=WARM, stop=WARM + readings.window(code, trim_word), limit=limit),

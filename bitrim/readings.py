@@ -23,6 +23,29 @@ def window(code, trim_word, clock=CLOCK, shortest=SHORTEST):
     return repeat * math.ceil(shortest / repeat - 1e-9)
 
 
+def stream_path(macro, chain):
+    """The chain deck with the macro cut to its stream path: the lines of the macro between its
+    STREAM PATH and BUFFER headings, in their own order, and no buffer or output load."""
+    lines = macro.splitlines()
+    try:
+        first, last = lines.index("* STREAM PATH"), lines.index("* BUFFER")
+    except ValueError:
+        raise ReadingError("the macro netlist has no STREAM PATH or BUFFER heading") from None
+    path = [line for line in lines[first + 1:last] if line.strip()]
+    if not path or first > last:
+        raise ReadingError("the macro netlist has no stream path between its headings")
+    cell = "\n".join([".subckt bitrim_stream vddd vss vrail clk bit", *path, ".ends bitrim_stream"])
+    cuts = {
+        "xdut vdda vddd 0 vrail clk bit out bitrim": "xdut vddd 0 vrail clk bit bitrim_stream",
+        "cload out 0 20p": "",
+    }
+    for line, replacement in cuts.items():
+        if chain.splitlines().count(line) != 1:
+            raise ReadingError(f"the chain deck has not one line '{line}'")
+        chain = "\n".join(replacement if each == line else each for each in chain.splitlines())
+    return cell + "\n" + chain
+
+
 def worst(values):
     """The signed value of largest magnitude."""
     values = list(values)

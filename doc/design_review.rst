@@ -55,8 +55,11 @@ Findings on the plan
      - One trim sample was 9 chain transients of up to 100 us. The trim rows then needed about
        300 CPU minutes, 37 minutes on 8 cores.
      - Serious
-     - A trim reading is the driver output averaged over whole repeats of its stream plus the
-       OTA's output minus input, so each reading is a transient of 5 us to 33 us.
+     - A trim reading is the driver output averaged over whole repeats of its stream, so each
+       reading is a transient of 5 us to 33 us. That transient holds the stream path alone
+       (flip-flop, driver, ladder); the OTA's offset and the ladder's drop come from an operating
+       point of the whole macro with the same mismatch draw, because the buffer's transistors were
+       most of each transient's cost (design notes, Chain benches).
      - ``signoff sim`` of trim at ss_cold (nominal sample) took 42 s of CPU on the schematic. At
        tt the reading gave -0.0099 LSB untrimmed and the dc bench -0.0004 LSB at code 128, which
        agree within the required 0.05 LSB. DR10 repeats the comparison at ss_cold and ff_hot on
@@ -131,13 +134,15 @@ Findings on the chain
        (about 0.06 LSB at ff_hot, 75 mV), and its agreement with the dc bench had been shown at
        tt alone.
      - Lesser
-     - Each reading subtracts the ladder's DC drop from an operating point of the ladder, bias
-       and OTA at the reading's corner, supply and temperature, and the trim log prints it as
+     - Each reading subtracts the ladder's DC drop and adds the OTA's offset, both from an
+       operating point of the whole macro with its ladder input held at the reading's level, at
+       the reading's corner, supply and temperature; the trim log prints the drop as
        ``input_drop_lsb``.
      - ``make reading-agreement`` (recorded in the doc folder), on the extracted cells: the
-       reading and the dc bench differ by at most 0.018 LSB (ff_hot, code 40) over codes 40, 128
-       and 216 at ss_cold and ff_hot, against 0.05 LSB. The drop is -0.0009 LSB to -0.0213 LSB
-       there.
+       reading and the dc bench differ by at most 0.0023 LSB (ss_cold, code 128) over codes 40,
+       128 and 216 at ss_cold and ff_hot, against 0.05 LSB, with the buffer read from its
+       operating point. The drop is -0.0009 LSB to -0.0213 LSB there. With the buffer read from
+       the transient, the same run had differed by up to 0.018 LSB (ff_hot, code 40).
    * - DR11
      - About one chain run in 30 to 50 stopped with "Timestep too small" just after a modulator
        output event.

@@ -95,3 +95,55 @@ def test_level_clamps_at_both_ends():
     assert readings.level(128, -5) == 123
     assert readings.level(250, 15) == 255
     assert readings.level(10, -16) == 0
+
+
+# STREAM PATH DECK
+
+MACRO = """.subckt bitrim vdda vddd vss vrail clk bit out
+* STREAM PATH
+xret vddd vss clk bit q qb bitrim_retime
+xdrv vrail vss qb drv bitrim_driver
+
+* BUFFER
+xota vdda vss vbp lad out out bitrim_ota
+.ends bitrim
+"""
+CHAIN = """vdda vdda 0 1.2
+xdut vdda vddd 0 vrail clk bit out bitrim
+cload out 0 20p
+.ic v(xdut.lad)=0.3
+"""
+
+
+def test_stream_path_keeps_the_stream_cells_in_order_and_drops_the_buffer():
+    deck = readings.stream_path(MACRO, CHAIN).splitlines()
+    cell = deck[:deck.index(".ends bitrim_stream") + 1]
+    assert cell == [
+        ".subckt bitrim_stream vddd vss vrail clk bit",
+        "xret vddd vss clk bit q qb bitrim_retime",
+        "xdrv vrail vss qb drv bitrim_driver",
+        ".ends bitrim_stream",
+    ]
+    assert "xdut vddd 0 vrail clk bit bitrim_stream" in deck
+    assert not any("bitrim_ota" in line or "cload" in line for line in deck)
+    assert ".ic v(xdut.lad)=0.3" in deck
+
+
+def test_stream_path_without_its_headings_fails():
+    with pytest.raises(readings.ReadingError):
+        readings.stream_path(MACRO.replace("* BUFFER", "* OUTPUT"), CHAIN)
+    with pytest.raises(readings.ReadingError):
+        readings.stream_path(MACRO.replace("* STREAM PATH", "*"), CHAIN)
+
+
+def test_stream_path_with_headings_swapped_fails():
+    swapped = MACRO.replace("* STREAM PATH", "* TEMP").replace("* BUFFER", "* STREAM PATH").replace("* TEMP", "* BUFFER")
+    with pytest.raises(readings.ReadingError):
+        readings.stream_path(swapped, CHAIN)
+
+
+def test_stream_path_needs_the_macro_and_its_load_once():
+    with pytest.raises(readings.ReadingError):
+        readings.stream_path(MACRO, CHAIN.replace("bit out bitrim", "bit out bitrim_other"))
+    with pytest.raises(readings.ReadingError):
+        readings.stream_path(MACRO, CHAIN + "cload out 0 20p\n")
