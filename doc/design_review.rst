@@ -63,7 +63,9 @@ Findings on the plan
      - ``signoff sim`` of trim at ss_cold (nominal sample) took 42 s of CPU on the schematic. At
        tt the reading gave -0.0099 LSB untrimmed and the dc bench -0.0004 LSB at code 128, which
        agree within the required 0.05 LSB. DR10 repeats the comparison at ss_cold and ff_hot on
-       the extracted cells. CI prints the whole run's wall time.
+       the extracted cells. CI prints the whole run's wall time: in a clean clone's ``.ci/run``
+       on the extracted cells the 33 trim runs took about 110 CPU minutes and CI 31 minutes
+       (1866 s), one minute over its aim, which stays in the pending list.
    * - DR5
      - An OTA current split of 0.3/1.2 uA with 3 pF and 20 pF gives about 50 degrees of phase
        margin.
@@ -152,8 +154,8 @@ Findings on the chain
        was tried. Trim readings that stop are run again and every trim log prints
        ``retried_readings``; every deck bench prints ``retried_runs = 0``, and a deck bench that
        stops prints an error line and no figure, so its row fails.
-     - In the whole sign-off run 2 of the 33 trim runs retried one reading each, and no deck
-       bench stopped. Listed as open in the pending list.
+     - In the clean clone's sign-off run 1 of the 33 trim runs retried one reading (on the
+       stream path alone), and no deck bench stopped. Listed as open in the pending list.
    * - DR12
      - The driver's rise minus fall delay was 0.105 ns at ss, 0 C and 1.32 V (budget 0.1 ns)
        and changed by -0.055 ns from 27 C and 1.2 V to 70 C and 1.08 V (budget 0.05 ns).

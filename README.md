@@ -12,15 +12,15 @@ clk 8 MHz ─────────┴─────────────�
 
 ## Results
 
-Two whole runs of this revision give the figures below. **Extracted** is `signoff run signoff/bitrim.toml`: the driver, ladder, OTA and bias are simulated from the netlists that signoff extracts from their drawn layouts, and the flip-flop from its schematic. **Schematic** is `make schematic-run`, the same benches and limits with every cell on its xschem schematic (recorded in `doc/schematic_run.txt`). The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, slow resistors and capacitors) and ff_hot (1.32 V, 70 C, fast resistors and capacitors).
+Two whole runs give the figures below. **Extracted** is `signoff run signoff/bitrim.toml` in a clean clone's `.ci/run` of this revision: the driver, ladder, OTA and bias are simulated from the netlists that signoff extracts from their drawn layouts, and the flip-flop from its schematic. **Schematic** is `make schematic-run`, the same benches and limits with every cell on its xschem schematic (recorded in `doc/schematic_run.txt`), made before the trim readings took the buffer from an operating point; that change touches only the trim rows, which have no schematic value. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, slow resistors and capacitors) and ff_hot (1.32 V, 70 C, fast resistors and capacitors).
 
 | Row | Limit | Schematic | Extracted | Where (extracted) |
 |---|---|---|---|---|
 | Output error at codes 40, 128 and 216, untrimmed | within 1 LSB at tt | 0.035 LSB | 0.020 LSB | tt, code 40 |
-| Worst error at codes 40, 128 and 216 after trim | within 1 LSB | no value [1] | 0.055 LSB | ff_hot |
-| Error at code 128 after trim, 1.08 V and 1.32 V at 0 C and 70 C, 10 mismatch samples | within 1 LSB | no value [1] | -0.546 LSB | ss_cold, sample 7 |
-| Change of trimmed code 128 to the worst end, 3 sigma over mismatch (project row) | within 0.5 LSB | no value [1] | 0.190 LSB | ss_cold |
-| Error at code 128 before trim, 3 sigma (reported) | none | no value [1] | -3.16 LSB | tt |
+| Worst error at codes 40, 128 and 216 after trim | within 1 LSB | no value [1] | 0.065 LSB | ff_hot |
+| Error at code 128 after trim, 1.08 V and 1.32 V at 0 C and 70 C, 10 mismatch samples | within 1 LSB | no value [1] | -0.547 LSB | ss_cold, sample 7 |
+| Change of trimmed code 128 to the worst end, 3 sigma over mismatch (project row) | within 0.5 LSB | no value [1] | 0.192 LSB | ss_cold |
+| Error at code 128 before trim, 3 sigma (reported) | none | no value [1] | -3.15 LSB | tt |
 | Ripple peak to peak at codes 33, 129 and 223 | at most 0.5 LSB | 0.282 LSB | 0.270 LSB | ff_hot, code 129 |
 | Settling from code 32 to code 224 within 1 LSB | at most 300 us | 177 us | 179 us | ss_cold |
 | OTA phase margin with 20 pF at 75, 300 and 525 mV | at least 55 deg | 80.4 deg | 77.5 deg | ff_hot, 525 mV |
@@ -76,7 +76,7 @@ Both build what they need from source (xschem netlists of the leaf cells and the
 
 The project needs ngspice with d_cosim and OSDI, Verilator, xschem, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), Python 3 with pytest, and `signoff`, the sign-off command installed on this machine. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-The whole `signoff run signoff/bitrim.toml` took 41 minutes of wall time on 8 cores (293 CPU minutes) on the extracted cells, and the whole `.ci/run` on a clean clone with an empty HOME took 40 minutes (2404 s). That is above the 30 minutes that CI aims at, and it stands in `signoff/pending`. About 300 chain transients make up most of it; each extracted resistor unit adds to every one of them, and the main job's dc run alone takes about 6 minutes.
+The whole `.ci/run` on a clean clone with an empty HOME took 31 minutes (1866 s) on 8 cores, of which the spec group of `signoff run signoff/bitrim.toml` on the extracted cells took 29.7 minutes (1782 s). That is one minute above the 30 minutes that CI aims at, and it stands in `signoff/pending`. The chain transients make up almost all of it: the trim runs' readings (about 110 CPU minutes), the step runs (about 47) and the ripple runs (about 50). The main job's dc run alone takes about 6 minutes.
 
 `make layout` draws the four cells into `build/gds/` (Magic, then `layout/rhigh_layers.py`, which adds the layers that Magic leaves out of rhigh), `make rules` measures them, and `make plots` redraws the pictures in `doc/`.
 
