@@ -102,10 +102,11 @@ def read(code, trim_word, vdd, temp):
         name = f"{first}_retry{attempt}"
         log = simulate(name, code, trim_word, vdd, temp, limit, method)
     try:
-        drop, offset = buffer(code, trim_word, vdd, temp)
-        return readings.reading(log, temp) - drop + offset
+        drive = readings.reading(log, temp)
     except readings.ReadingError as error:
         raise SystemExit(f"trim: reading {name}: {error}, see {name}.log") from None
+    drop, offset = buffer(code, trim_word, vdd, temp)
+    return drive - drop + offset
 
 
 def buffer(code, trim_word, vdd, temp):

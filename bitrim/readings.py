@@ -32,7 +32,7 @@ def stream_path(macro, chain):
     except ValueError:
         raise ReadingError("the macro netlist has no STREAM PATH or BUFFER heading") from None
     path = [line for line in lines[first + 1:last] if line.strip()]
-    if not path or first > last:
+    if not path:
         raise ReadingError("the macro netlist has no stream path between its headings")
     cell = "\n".join([".subckt bitrim_stream vddd vss vrail clk bit", *path, ".ends bitrim_stream"])
     cuts = {
