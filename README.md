@@ -76,7 +76,7 @@ Both build what they need from source (xschem netlists of the leaf cells and the
 
 The project needs ngspice with d_cosim and OSDI, Verilator, xschem, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), Python 3 with pytest, and `signoff`, the sign-off command installed on this machine. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-The whole `.ci/run` on a clean clone with an empty HOME took 31 minutes (1866 s) and, on a second run of the same code with the same figures, 37 minutes (2194 s) on 8 cores; the spec group of `signoff run signoff/bitrim.toml` on the extracted cells took 1782 s and 2103 s of that. Both are above the 30 minutes that CI aims at, and it stands in `signoff/pending`. The chain transients make up almost all of it: the trim runs' readings (about 110 CPU minutes), the step runs (about 47) and the ripple runs (about 50). The main job's dc run alone takes about 6 minutes.
+The whole `.ci/run` on a clean clone with an empty HOME took 31 minutes (1866 s) and, on a second run of the same code with the same figures, 37 minutes (2194 s) on 8 cores; the spec group of `signoff run signoff/bitrim.toml` on the extracted cells took 1782 s and 2103 s of that. Both are above the 30 minutes that CI aims at, and it stands in `signoff/pending`. The chain transients make up almost all of it: the trim runs' readings (about 110 CPU minutes), the step runs (about 47) and the ripple runs (about 50), estimated from the first run's run folders' start and end times. The main job's dc run alone takes about 6 minutes.
 
 `make layout` draws the four cells into `build/gds/` (Magic, then `layout/rhigh_layers.py`, which adds the layers that Magic leaves out of rhigh), `make rules` measures them, and `make plots` redraws the pictures in `doc/`.
 

@@ -26,7 +26,7 @@ Each entry is a failure met while building BITRIM, with its cause and the fix.
 - **The step bench reported 3 us to 9 us of settling.** In ngspice's control language a `>` inside `let` is output redirection, so `let outside = abs(v(out) - settled) > lsb` wrote a file named lsb and left the deviation itself in `outside`. Every comparison in the benches now uses `gt` and `lt`. The step then settles in 124 us at tt, 180 us at ss_cold and 77 us at ff_hot (`signoff sim` of step at each corner, schematic).
 - **An initial condition on the output biased the trim readings by 0.6 LSB.** The output node was held at the ladder level during the operating point, so the OTA started away from its own balance and took several microseconds to recover. A trim reading averaged from 1 us to 5 us at ss_cold read the buffer 1.4 mV low. The output now has no initial condition, so the operating point places it at the buffer's own offset (-0.03 mV in the same reading).
 - **The trim reading could not average a differential voltage.** `meas avg v(out,xdut.lad)` is refused by ngspice's measure, so the reading now averages the two nodes apart.
-- **The trim readings spent most of the sign-off run solving the buffer.** A clean clone's CI took 40 minutes, and the trim runs were about two thirds of its CPU time: 33 runs of up to nine readings, each a chain transient of 5 us to 33 us. A `perf` profile of the dc bench at tt (first 4 us) put about 60% of the time in the PSP model's evaluation and 5% in the rhigh model's, and the stream path's clock edges set the time step (about 110 accepted points a clock period, 25% more rejected). The buffer's hundred transistors were solved at every one of those points for a figure that is DC. The reading's transient now holds the stream path alone (flip-flop, driver, ladder), and an operating point of the whole macro with its ladder input held at the reading's level gives the buffer's offset and the ladder's drop. Printing each device's `delvto` from one mismatch sample (ss_cold sample 1) gave the same values in the stream-path deck, the whole chain and the operating point, because the cut keeps the macro's devices in their order. A 4 us stream-path transient runs in 4.6 s against 14.2 s for the whole chain, and `signoff sim` of trim at ss_cold with two mismatch samples took 7 min 46 s of CPU. In the clean clone's `.ci/run` the 33 trim runs took about 110 CPU minutes, and two whole CI runs took 31 and 37 minutes (1866 s and 2194 s) against 40 and 50 minutes before, with the same figures in both. Each reading's transient still costs about 1.8 s per microsecond at ff_hot, for the flip-flop's and driver's transistors at some 150 time points a clock period. `make reading-agreement` puts the readings within 0.0023 LSB of the dc bench, closer than the 0.018 LSB of the transient buffer reading.
+- **The trim readings spent most of the sign-off run solving the buffer.** A clean clone's CI took 40 minutes, and by a count of each bench's simulated microseconds the trim runs were about two thirds of its CPU time: 33 runs of up to nine readings, each a chain transient of 5 us to 33 us. A `perf` profile of the dc bench at tt (first 4 us) put about 60% of the time in the PSP model's evaluation and 5% in the rhigh model's, and the stream path's clock edges set the time step (about 110 accepted points a clock period, 25% more rejected). The buffer's hundred transistors were solved at every one of those points for a figure that is DC. The reading's transient now holds the stream path alone (flip-flop, driver, ladder), and an operating point of the whole macro with its ladder input held at the reading's level gives the buffer's offset and the ladder's drop. Printing each device's `delvto` from one mismatch sample (ss_cold sample 1) gave the same values in the stream-path deck, the whole chain and the operating point, because the cut keeps the macro's devices in their order. A 4 us stream-path transient runs in 4.6 s against 14.2 s for the whole chain, and `signoff sim` of trim at ss_cold with two mismatch samples took 7 min 46 s of CPU. In the clean clone's `.ci/run` the 33 trim runs took about 110 CPU minutes, and two whole CI runs took 31 and 37 minutes (1866 s and 2194 s) against 40 and 50 minutes before, with the same figures in both. Each reading's transient still costs about 1.8 s per microsecond at ff_hot, for the flip-flop's and driver's transistors at some 150 time points a clock period. `make reading-agreement` puts the readings within 0.0023 LSB of the dc bench, closer than the 0.018 LSB of the transient buffer reading.
 
 ## Driver and flip-flop
 
