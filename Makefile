@@ -49,7 +49,7 @@ signoff: all
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # RECORDED RUNS OUTSIDE CI
-.PHONY: driver-skew crossings stop-repro reading-agreement schematic-run
+.PHONY: driver-skew crossings stop-repro stop-trace reading-agreement schematic-run
 
 reading-agreement: all
 	python3 benches/reading_agreement.py doc/reading_agreement.txt
@@ -65,6 +65,20 @@ stop-repro: cosim
 	{ for osdi in $(NGSPICE_KIT)/osdi/*.osdi; do echo "osdi '$$osdi'"; done; \
 	  echo "set num_threads=1"; echo "set norefvalue"; echo "setcs sourcepath = ( \$$sourcepath $(NGSPICE_KIT)/models )"; } > build/stop_repro/.spiceinit
 	cd build/stop_repro && SPICE_USERINIT_DIR=. ngspice -b deck.sp > deck.log 2>&1; grep -E "too small|^reading =" deck.log
+
+# The same reading with each kit model loaded through benches/osdi_trace.c, which prints the
+# first Newton iterate of each time point at the retiming flip-flop's qb pull-down from
+# 4.9399 us on, and every evaluation that is not finite.
+STOP_TRACE := build/stop_trace
+stop-trace: cosim
+	rm -rf $(STOP_TRACE) && mkdir -p $(STOP_TRACE)/osdi
+	sed 's#$$ROOT#$(CURDIR)#' tests/cases/timestep_stop.sp > $(STOP_TRACE)/deck.sp
+	for osdi in $(NGSPICE_KIT)/osdi/*.osdi; do \
+	  cc -O1 -shared -fPIC -DREAL="\"$$osdi\"" benches/osdi_trace.c -o $(STOP_TRACE)/osdi/$$(basename $$osdi) -ldl -lm || exit 1; \
+	  echo "osdi '$(CURDIR)/$(STOP_TRACE)/osdi/$$(basename $$osdi)'"; done > $(STOP_TRACE)/.spiceinit
+	{ echo "set num_threads=1"; echo "set norefvalue"; echo "setcs sourcepath = ( \$$sourcepath $(NGSPICE_KIT)/models )"; } >> $(STOP_TRACE)/.spiceinit
+	cd $(STOP_TRACE) && OSDI_TRACE_FROM=4.9399e-6 OSDI_TRACE_INST=xret.xm28 SPICE_USERINIT_DIR=. ngspice -b deck.sp > deck.log 2>&1; \
+	  grep -E "^trace|too small" deck.log
 
 driver-skew: netlists layout
 	python3 benches/driver_skew.py doc/driver_skew.txt

@@ -8,7 +8,9 @@ from sweep import PointError, largest, point, table
 
 CONFIG = "signoff/bitrim.toml"
 CORNERS = ("ss_cold", "ff_hot")
-CODES = (40, 128, 216)
+# Codes 40, 128 and 216 repeat within the reading's 32 slots; 41, 129 and 217 repeat every 256
+# slots, so their readings rest on the count of ones in the window.
+CODES = (40, 41, 128, 129, 216, 217)
 LIMIT_LSB = 0.05  # readings and the dc bench agree within this, as the trim bench assumes
 WORKERS = 6
 

@@ -19,12 +19,12 @@ RAIL = float(os.environ["SIGNOFF_VRAIL"])
 TRIM_VDD, TRIM_TEMP = 1.2, 27.0
 VERIFY_CODES = (40, 128, 216)
 ENDS = [(vdd, temp) for vdd in (1.08, 1.32) for temp in (0.0, 70.0)]
-WARM = 1e-6
 
-# A reading is the driver's average into the ladder over whole repeats of its stream, which is
-# the DC the ladder settles to, taken for at least 4 us, because the integration error of single
-# edges scatters a 250 ns average by up to 0.08 LSB; less the ladder's drop from the OTA's input
-# current; plus the buffer's own offset at that level. The transient holds the stream path alone
+# A reading is the driver's average into the ladder over at least 4 us of its stream, ending where
+# the modulator's accumulator is back within a few counts of where it began, less what the
+# window's own count of ones adds against the code (the modulator's arithmetic gives that count
+# exactly), which reads the DC the ladder settles to without waiting for the stream's repeat; less
+# the ladder's drop from the OTA's input current; plus the buffer's own offset at that level. The transient holds the stream path alone
 # (flip-flop, driver and ladder), because the buffer's hundred transistors would otherwise be
 # solved at every time step of every clock edge for a DC figure; the buffer is read from an
 # operating point of the whole macro (BUFFER below). Both decks hold the macro's devices in the
@@ -33,7 +33,7 @@ CONTROL = """
 .control
 save v(xdut.drv)
 tran 1n {stop:g} 0 {limit}
-meas tran drive avg v(xdut.drv) from={warm:g} to={stop:g}
+meas tran drive avg v(xdut.drv) from={start:g} to={stop:g}
 let reading = drive
 print reading
 .endc
@@ -87,7 +87,8 @@ ATTEMPTS = (("20n", "gear"), ("10n", "gear"), ("20n", "trap"))
 
 
 def read(code, trim_word, vdd, temp):
-    """One tester reading: the driver average over a stream period plus the buffer's own offset."""
+    """One tester reading: the driver average over its window, less the window's own count of ones
+    against the code and the ladder's drop, plus the buffer's own offset."""
     first = name = f"reading_{code}_{trim_word}_{vdd:g}_{temp:g}"
     log = simulate(name, code, trim_word, vdd, temp, *ATTEMPTS[0])
 
@@ -106,7 +107,7 @@ def read(code, trim_word, vdd, temp):
     except readings.ReadingError as error:
         raise SystemExit(f"trim: reading {name}: {error}, see {name}.log") from None
     drop, offset = buffer(code, trim_word, vdd, temp)
-    return drive - drop + offset
+    return drive - readings.correction(code, trim_word, RAIL) - drop + offset
 
 
 def buffer(code, trim_word, vdd, temp):
@@ -143,6 +144,7 @@ def buffer(code, trim_word, vdd, temp):
 def simulate(name, code, trim_word, vdd, temp, limit, method="gear"):
     """Run one reading deck and return its log."""
     deck = RUN / f"{name}.sp"
+    start, stop = readings.window(code, trim_word)
     deck.write_text("\n".join([
         f"BITRIM stream path reading at code {code}, trim {trim_word}, {vdd:g} V, {temp:g} C",
         f".include {HEADER}",
@@ -151,7 +153,7 @@ def simulate(name, code, trim_word, vdd, temp, limit, method="gear"):
         STREAM,
         f".param vdd={vdd} code={code} trim={trim_word}",
         f".temp {temp}",
-        CONTROL.format(warm=WARM, stop=WARM + readings.window(code, trim_word), limit=limit),
+        CONTROL.format(start=start, stop=stop, limit=limit),
         ".end",
         "",
     ]))

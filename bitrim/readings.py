@@ -5,7 +5,18 @@ import re
 from bitrim.trim import CODES
 
 CLOCK = 125e-9
-SHORTEST = 4e-6
+# The reading averages the driver from the middle of stream slot FIRST over a whole number of
+# slots. Slot k holds the bit that the modulator gives on its k-th rising clock edge from reset,
+# and the driver's edges fall at the slots' starts, so a window between slot middles holds no
+# edge at either end. The window is the shortest one of at least SLOTS slots (4 us, which holds
+# the integration error of single edges, about 0.08 LSB in a 250 ns average, to about 0.005 LSB)
+# over which the modulator's accumulator comes back to within SPREAD counts of where it started.
+# The ideal count of ones over the window is then known exactly from the modulator's arithmetic,
+# and the ladder ends the window close to the state it began it in: a 32-slot window at code 217
+# (accumulator 32 counts off) read 0.065 LSB away from the dc bench at ss_cold (design notes, Chain benches).
+FIRST = 8
+SLOTS = 32
+SPREAD = 4
 
 
 class ReadingError(ValueError):
@@ -17,10 +28,45 @@ def level(code, trim_word):
     return min(max(code + trim_word, 0), CODES - 1)
 
 
-def window(code, trim_word, clock=CLOCK, shortest=SHORTEST):
-    """Whole stream repeats, at least `shortest` long, at the clamped code the modulator uses."""
-    repeat = CODES // math.gcd(level(code, trim_word), CODES) * clock
-    return repeat * math.ceil(shortest / repeat - 1e-9)
+def slots(code, trim_word, shortest=SLOTS, spread=SPREAD):
+    """The shortest whole number of slots, at least `shortest`, over which the accumulator moves by
+    a multiple of 256 give or take `spread` counts, at the clamped code the modulator uses."""
+    eff = level(code, trim_word)
+    count = shortest
+    while min(count * eff % CODES, -count * eff % CODES) > spread:
+        count += 1
+    return count
+
+
+def window(code, trim_word, first=FIRST, clock=CLOCK):
+    """Start and end of the reading's average, from the middle of slot `first` to the middle of
+    the slot that many slots later."""
+    return (first + 0.5) * clock, (first + slots(code, trim_word) + 0.5) * clock
+
+
+def ones(eff, slots):
+    """Bits the modulator has given after `slots` rising edges from reset, at clamped code `eff`:
+    its accumulator starts at zero, gains `eff` on every edge, and each carry is a one."""
+    return slots * eff // CODES
+
+
+def duty(code, trim_word, first=FIRST, count=None):
+    """The ideal stream's share of ones over the reading's window: half of slot `first`, every
+    slot after it up to `first + count`, and half of that last slot."""
+    eff = level(code, trim_word)
+    count = slots(code, trim_word) if count is None else count
+
+    def bit(k):
+        return ones(eff, k) - ones(eff, k - 1)
+
+    whole = ones(eff, first + count - 1) - ones(eff, first)
+    return (bit(first) / 2 + whole + bit(first + count) / 2) / count
+
+
+def correction(code, trim_word, rail, first=FIRST, count=None):
+    """What the window's own share of ones adds to an ideal average of the rail, against the
+    clamped code over 256: a reading subtracts it. Over whole stream repeats it is zero."""
+    return rail * (duty(code, trim_word, first, count) - level(code, trim_word) / CODES)
 
 
 def stream_path(macro, chain):

@@ -55,8 +55,10 @@ Findings on the plan
      - One trim sample was 9 chain transients of up to 100 us. The trim rows then needed about
        300 CPU minutes, 37 minutes on 8 cores.
      - Serious
-     - A trim reading is the driver output averaged over whole repeats of its stream, so each
-       reading is a transient of 5 us to 33 us. That transient holds the stream path alone
+     - A trim reading is the driver output averaged over at least 32 clock periods, ending where
+       the modulator's accumulator is back within 4 counts of its start, less the window's own
+       count of ones against the code, so each reading is a transient of 5 us to 17 us where
+       whole stream repeats took up to 33 us. That transient holds the stream path alone
        (flip-flop, driver, ladder); the OTA's offset and the ladder's drop come from an operating
        point of the whole macro with the same mismatch draw, because the buffer's transistors were
        most of each transient's cost (design notes, Chain benches).
@@ -141,21 +143,29 @@ Findings on the chain
        the reading's corner, supply and temperature; the trim log prints the drop as
        ``input_drop_lsb``.
      - ``make reading-agreement`` (recorded in the doc folder), on the extracted cells: the
-       reading and the dc bench differ by at most 0.0023 LSB (ss_cold, code 128) over codes 40,
-       128 and 216 at ss_cold and ff_hot, against 0.05 LSB, with the buffer read from its
-       operating point. The drop is -0.0009 LSB to -0.0213 LSB there. With the buffer read from
-       the transient, the same run had differed by up to 0.018 LSB (ff_hot, code 40).
+       reading and the dc bench differ by at most 0.0072 LSB (ss_cold, code 128) over codes 40,
+       41, 128, 129, 216 and 217 at ss_cold and ff_hot, against 0.05 LSB, with the buffer read
+       from its operating point and the reading over its shortened window. The drop is
+       -0.0008 LSB to -0.0213 LSB there. With the buffer read from the transient, the same run
+       had differed by up to 0.018 LSB (ff_hot, code 40), and with a fixed 32-period window by
+       0.065 LSB (ss_cold, code 217).
    * - DR11
      - About one chain run in 30 to 50 stopped with "Timestep too small" just after a modulator
        output event.
      - Serious
-     - Not fixed at its cause. ``make stop-repro`` runs a plain deck cut from a stopped reading,
-       which stops at 4.94006 us on every run, and the design notes give what it shows and what
-       was tried. Trim readings that stop are run again and every trim log prints
-       ``retried_readings``; every deck bench prints ``retried_runs = 0``, and a deck bench that
-       stops prints an error line and no figure, so its row fails.
-     - In the clean clone's sign-off run 1 of the 33 trim runs retried one reading (on the
-       stream path alone), and no deck bench stopped. Listed as open in the pending list.
+     - Cause found, in the simulator. ``make stop-repro`` runs a plain deck cut from a stopped
+       reading, which stops at 4.94006 us on every run, and ``make stop-trace`` runs it with the
+       kit's models loaded through a tracing wrapper: a Newton step across the master latch's
+       flip diverges to NaN, and ngspice starts every shorter retry from that failed iterate,
+       because its OSDI devices are evaluated at the previous iterate (design notes, Chain
+       benches). The project does not change ngspice. Trim readings that stop are run again on
+       another step limit and every trim log prints ``retried_readings``; every deck bench
+       prints ``retried_runs = 0``, and a deck bench that stops prints an error line and no
+       figure, so its row fails.
+     - ``make stop-trace``: the last accepted point is 4.940056509 us; the 156 ps step after it
+       ends with -3.1e7 V at the clock buffer's NMOS gate and NaN at every node, and the first
+       iterate of each of the ten shorter retries is NaN. Listed as open in the pending list,
+       with its cause.
    * - DR12
      - The driver's rise minus fall delay was 0.105 ns at ss, 0 C and 1.32 V (budget 0.1 ns)
        and changed by -0.055 ns from 27 C and 1.2 V to 70 C and 1.08 V (budget 0.05 ns).

@@ -56,9 +56,10 @@ Each drawn cell is one Magic Tcl script under `layout/`, signed off in a configu
 |---|---|---|
 | `make driver-skew` | driver rise minus fall delay over tt, ss, ff, sf and fs, 0, 27 and 70 C, 1.08 to 1.32 V, extracted driver (`doc/driver_skew.txt`) | at most 0.0996 ns (budget 0.1 ns); change at most -0.047 ns (budget 0.05 ns) |
 | `make crossings` | each block's shortest bench at the crossings, extracted cells (`doc/crossings.txt`) | every point ran and met its row: skew 0.0996 ns to -0.052 ns, OTA gain at least 73.8 dB and phase margin at least 79.1 deg, start within 0.072 us, ripple at most 0.269 LSB |
-| `make reading-agreement` | trim readings against the dc bench at codes 40, 128 and 216, ss_cold and ff_hot, extracted cells (`doc/reading_agreement.txt`) | differ by at most 0.0023 LSB (limit 0.05 LSB) |
+| `make reading-agreement` | trim readings against the dc bench at codes 40, 41, 128, 129, 216 and 217, ss_cold and ff_hot, extracted cells (`doc/reading_agreement.txt`) | differ by at most 0.0072 LSB (limit 0.05 LSB) |
 | `make schematic-run` | the chain's whole run on schematics (`doc/schematic_run.txt`) | the schematic column above |
-| `make stop-repro` | a chain reading that stops on a too-small time step | stops at 4.94006 us; the cause is open |
+| `make stop-repro` | a chain reading that stops on a too-small time step | stops at 4.94006 us |
+| `make stop-trace` | the same reading with the kit's models loaded through a tracing wrapper (`benches/osdi_trace.c`) | the 156 ps step after 4.940056509 us diverges to NaN across the master latch's flip, and every shorter retry starts from that NaN; the cause lies in ngspice |
 
 The Python model, the modulator's own testbench and flow, and the datasheet are not built yet. They and every unmet figure are listed in `signoff/pending`, which CI prints.
 
