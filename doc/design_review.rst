@@ -66,8 +66,8 @@ Findings on the plan
        tt the reading gave -0.0099 LSB untrimmed and the dc bench -0.0004 LSB at code 128, which
        agree within the required 0.05 LSB. DR10 repeats the comparison at ss_cold and ff_hot on
        the extracted cells. CI prints the whole run's wall time: in a clean clone's ``.ci/run``
-       on the extracted cells the 33 trim runs took about 110 CPU minutes, and two runs of CI took
-       31 and 37 minutes (1866 s and 2194 s), over its aim, which stays in the pending list.
+       on the extracted cells the 33 trim runs took about 63 CPU minutes, and CI took 29 minutes
+       (1740 s), within its aim.
    * - DR5
      - An OTA current split of 0.3/1.2 uA with 3 pF and 20 pF gives about 50 degrees of phase
        margin.

@@ -17,10 +17,10 @@ Two whole runs give the figures below. **Extracted** is `signoff run signoff/bit
 | Row | Limit | Schematic | Extracted | Where (extracted) |
 |---|---|---|---|---|
 | Output error at codes 40, 128 and 216, untrimmed | within 1 LSB at tt | 0.035 LSB | 0.020 LSB | tt, code 40 |
-| Worst error at codes 40, 128 and 216 after trim | within 1 LSB | no value [1] | 0.065 LSB | ff_hot |
+| Worst error at codes 40, 128 and 216 after trim | within 1 LSB | no value [1] | -0.061 LSB | ss_cold |
 | Error at code 128 after trim, 1.08 V and 1.32 V at 0 C and 70 C, 10 mismatch samples | within 1 LSB | no value [1] | -0.547 LSB | ss_cold, sample 7 |
-| Change of trimmed code 128 to the worst end, 3 sigma over mismatch (project row) | within 0.5 LSB | no value [1] | 0.192 LSB | ss_cold |
-| Error at code 128 before trim, 3 sigma (reported) | none | no value [1] | -3.15 LSB | tt |
+| Change of trimmed code 128 to the worst end, 3 sigma over mismatch (project row) | within 0.5 LSB | no value [1] | 0.118 LSB | ss_cold |
+| Error at code 128 before trim, 3 sigma (reported) | none | no value [1] | -3.16 LSB | tt |
 | Ripple peak to peak at codes 33, 129 and 223 | at most 0.5 LSB | 0.282 LSB | 0.270 LSB | ff_hot, code 129 |
 | Settling from code 32 to code 224 within 1 LSB | at most 300 us | 177 us | 179 us | ss_cold |
 | OTA phase margin with 20 pF at 75, 300 and 525 mV | at least 55 deg | 80.4 deg | 77.5 deg | ff_hot, 525 mV |
@@ -77,7 +77,7 @@ Both build what they need from source (xschem netlists of the leaf cells and the
 
 The project needs ngspice with d_cosim and OSDI, Verilator, xschem, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), Python 3 with pytest, and `signoff`, the sign-off command installed on this machine. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-The whole `.ci/run` on a clean clone with an empty HOME took 31 minutes (1866 s) and, on a second run of the same code with the same figures, 37 minutes (2194 s) on 8 cores; the spec group of `signoff run signoff/bitrim.toml` on the extracted cells took 1782 s and 2103 s of that. Both are above the 30 minutes that CI aims at, and it stands in `signoff/pending`. The chain transients make up almost all of it: the trim runs' readings (about 110 CPU minutes), the step runs (about 47) and the ripple runs (about 50), estimated from the first run's run folders' start and end times. The main job's dc run alone takes about 6 minutes.
+The whole `.ci/run` on a clean clone with an empty HOME took 29 minutes (1740 s) on 8 cores, within the 30 minutes that CI aims at; the spec group of `signoff run signoff/bitrim.toml` on the extracted cells took 1661 s of that. The chain transients make up almost all of it: the ripple runs (about 64 CPU minutes), the trim runs (about 63), the step runs (about 51) and the dc runs (about 23), estimated from each run folder's first and last file times. The main job's dc run alone takes about 6 minutes.
 
 `make layout` draws the four cells into `build/gds/` (Magic, then `layout/rhigh_layers.py`, which adds the layers that Magic leaves out of rhigh), `make rules` measures them, and `make plots` redraws the pictures in `doc/`.
 

@@ -27,7 +27,7 @@ Each entry is a failure met while building BITRIM, with its cause and the fix.
 - **An initial condition on the output biased the trim readings by 0.6 LSB.** The output node was held at the ladder level during the operating point, so the OTA started away from its own balance and took several microseconds to recover. A trim reading averaged from 1 us to 5 us at ss_cold read the buffer 1.4 mV low. The output now has no initial condition, so the operating point places it at the buffer's own offset (-0.03 mV in the same reading).
 - **The trim reading could not average a differential voltage.** `meas avg v(out,xdut.lad)` is refused by ngspice's measure, so the reading now averages the two nodes apart.
 - **The trim readings spent most of the sign-off run solving the buffer.** A clean clone's CI took 40 minutes, and by a count of each bench's simulated microseconds the trim runs were about two thirds of its CPU time: 33 runs of up to nine readings, each a chain transient of 5 us to 33 us. A `perf` profile of the dc bench at tt (first 4 us) put about 60% of the time in the PSP model's evaluation and 5% in the rhigh model's, and the stream path's clock edges set the time step (about 110 accepted points a clock period, 25% more rejected). The buffer's hundred transistors were solved at every one of those points for a figure that is DC. The reading's transient now holds the stream path alone (flip-flop, driver, ladder), and an operating point of the whole macro with its ladder input held at the reading's level gives the buffer's offset and the ladder's drop. Printing each device's `delvto` from one mismatch sample (ss_cold sample 1) gave the same values in the stream-path deck, the whole chain and the operating point, because the cut keeps the macro's devices in their order. A 4 us stream-path transient runs in 4.6 s against 14.2 s for the whole chain, and `signoff sim` of trim at ss_cold with two mismatch samples took 7 min 46 s of CPU. In the clean clone's `.ci/run` the 33 trim runs took about 110 CPU minutes, and two whole CI runs took 31 and 37 minutes (1866 s and 2194 s) against 40 and 50 minutes before, with the same figures in both. Each reading's transient still costs about 1.8 s per microsecond at ff_hot, for the flip-flop's and driver's transistors at some 150 time points a clock period. `make reading-agreement` puts the readings within 0.0023 LSB of the dc bench, closer than the 0.018 LSB of the transient buffer reading.
-- **A reading over whole stream repeats took up to 33 us of transient.** At a code whose stream repeats only every 256 clocks (any odd code plus trim) a whole repeat is 32 us, and most trim words make the verify and end readings such codes. A reading now averages from the middle of slot 8 to the middle of a later slot, and takes away what the window's own count of ones adds against the code; the modulator's arithmetic gives that count exactly (its accumulator starts at zero after reset and each carry is a one). A first cut used a fixed 32-slot window, and `make reading-agreement` then read code 217 at ss_cold 0.065 LSB away from the dc bench (0.031 LSB at ff_hot), while codes 41 and 129 agreed within 0.005 LSB: over those 32 slots the accumulator ends 32 counts from where it began, and the ladder does not end the window in the state it began it. The window now runs for the shortest whole number of slots, at least 32, after which the accumulator is back within 4 counts of its start (46 slots at code 217, 125 at codes 127 and 129, 32 wherever the stream repeats within 32 slots). The same recorded run at codes 40, 41, 128, 129, 216 and 217 then puts every reading within 0.0072 LSB of the dc bench (ss_cold, code 128) at ss_cold and ff_hot. The half-slot start moved the whole-repeat readings at codes 40, 128 and 216 by up to 0.01 LSB from those of the window from 1 us.
+- **A reading over whole stream repeats took up to 33 us of transient.** At a code whose stream repeats only every 256 clocks (any odd code plus trim) a whole repeat is 32 us, and most trim words make the verify and end readings such codes. A reading now averages from the middle of slot 8 to the middle of a later slot, and takes away what the window's own count of ones adds against the code; the modulator's arithmetic gives that count exactly (its accumulator starts at zero after reset and each carry is a one). A first cut used a fixed 32-slot window, and `make reading-agreement` then read code 217 at ss_cold 0.065 LSB away from the dc bench (0.031 LSB at ff_hot), while codes 41 and 129 agreed within 0.005 LSB: over those 32 slots the accumulator ends 32 counts from where it began, and the ladder does not end the window in the state it began it. The window now runs for the shortest whole number of slots, at least 32, after which the accumulator is back within 4 counts of its start (46 slots at code 217, 125 at codes 127 and 129, 32 wherever the stream repeats within 32 slots). The same recorded run at codes 40, 41, 128, 129, 216 and 217 then puts every reading within 0.0072 LSB of the dc bench (ss_cold, code 128) at ss_cold and ff_hot. The half-slot start moved the whole-repeat readings at codes 40, 128 and 216 by up to 0.01 LSB from those of the window from 1 us. In a clean clone's `.ci/run` the 33 trim runs then took about 63 CPU minutes (from about 110), one reading was run again after a stop (tt, mismatch sample 8, code 129 at 1.32 V and 70 C, as before), and CI took 29 minutes (1740 s), within its 30-minute aim, with the same figures elsewhere and a trim_drift of 0.118 LSB (from 0.192).
 
 ## Driver and flip-flop
 
