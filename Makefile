@@ -48,6 +48,18 @@ unit:
 signoff: all
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
+# MODULATOR TESTBENCHES
+.PHONY: logic
+
+logic:
+	python3 benches/logic.py build/logic
+
+# MODULATOR FLOW
+.PHONY: flow
+
+flow:
+	flow/run.sh
+
 # RECORDED RUNS OUTSIDE CI
 .PHONY: driver-skew crossings stop-repro stop-trace reading-agreement schematic-run
 

@@ -43,6 +43,7 @@ ac dec 20 1m 100meg
 let loop = -v(out) / v(feedback)
 let loop_db = db(loop)
 let loop_deg = 180 / pi * cph(loop)
+wrdata bode.txt loop_db loop_deg
 let ugf_hz = -1
 let gain_db = -1000
 let phase_low_deg = -1000

@@ -8,6 +8,7 @@ save v(out)
 let period = 256 * 125n
 let stop = 381u
 tran 1n $&stop 0 20n
+wrdata step.txt v(out)
 
 * RUN LENGTH
 * A stop on a too-small time step is not run again here: it fails the run and its row.

@@ -110,13 +110,23 @@ def read(code, trim_word, vdd, temp):
     return drive - readings.correction(code, trim_word, RAIL) - drop + offset
 
 
+def ngspice(name, lines):
+    """Write one deck of the given lines in the run folder, run it, and return its exit status
+    and log."""
+    deck = RUN / f"{name}.sp"
+    deck.write_text("\n".join([*lines, ".end", ""]))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=RUN, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (RUN / f"{name}.log").write_text(log)
+    return done.returncode, log
+
+
 def buffer(code, trim_word, vdd, temp):
     """The ladder's DC drop from the OTA's input current and the buffer's offset, from an
     operating point of the macro with its ladder input held at the reading's level."""
     name = f"buffer_{code}_{trim_word}_{vdd:g}_{temp:g}"
     level = RAIL * readings.level(code, trim_word) / trim.CODES
-    deck = RUN / f"{name}.sp"
-    deck.write_text("\n".join([
+    status, log = ngspice(name, [
         f"BITRIM ladder drop and buffer offset at code {code}, trim {trim_word}, {vdd:g} V, {temp:g} C",
         f".include {HEADER}",
         f".include {NETLIST}",
@@ -124,14 +134,9 @@ def buffer(code, trim_word, vdd, temp):
         f".param vdd={vdd}",
         f".temp {temp}",
         BUFFER.format(level=level),
-        ".end",
-        "",
-    ]))
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=RUN, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (RUN / f"{name}.log").write_text(log)
-    if done.returncode:
-        raise SystemExit(f"trim: buffer {name}: ngspice exited with {done.returncode}")
+    ])
+    if status:
+        raise SystemExit(f"trim: buffer {name}: ngspice exited with {status}")
     try:
         drop = readings.reading(log, temp, "drop")
         offset = readings.reading(log, temp, "offset")
@@ -143,9 +148,8 @@ def buffer(code, trim_word, vdd, temp):
 
 def simulate(name, code, trim_word, vdd, temp, limit, method="gear"):
     """Run one reading deck and return its log."""
-    deck = RUN / f"{name}.sp"
     start, stop = readings.window(code, trim_word)
-    deck.write_text("\n".join([
+    status, log = ngspice(name, [
         f"BITRIM stream path reading at code {code}, trim {trim_word}, {vdd:g} V, {temp:g} C",
         f".include {HEADER}",
         "" if method == "gear" else f".option method={method}",
@@ -154,14 +158,9 @@ def simulate(name, code, trim_word, vdd, temp, limit, method="gear"):
         f".param vdd={vdd} code={code} trim={trim_word}",
         f".temp {temp}",
         CONTROL.format(start=start, stop=stop, limit=limit),
-        ".end",
-        "",
-    ]))
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=RUN, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (RUN / f"{name}.log").write_text(log)
-    if done.returncode and not readings.stopped(log):
-        raise SystemExit(f"trim: reading {name}: ngspice exited with {done.returncode}")
+    ])
+    if status and not readings.stopped(log):
+        raise SystemExit(f"trim: reading {name}: ngspice exited with {status}")
     return log
 
 
