@@ -92,7 +92,8 @@ Findings on the plan
      - Budgeted at 0.1 LSB, with an input pair of 4 um by 1 um a side.
      - ``signoff sim`` of dc at ff_hot, untrimmed: -0.027, +0.081 and +0.076 LSB at codes 40,
        128 and 216, which hold the offset as well (schematic, first two-stage OTA). The trim
-       readings now add this term (DR10). The model's own term is not built yet.
+       readings now add this term (DR10), and so does the model, from operating points of the
+       macro at codes 24, 64, 128, 192 and 232 at each corner (model bench).
 
 Findings on the chain
 ---------------------

@@ -53,11 +53,11 @@ def transfer_and_inl(run, out):
         error = np.array(model["error_trimmed_lsb"])
         transfer.plot(codes, 0.6 * (codes + error) / 256, color=COLOURS[corner], label=corner)
         inl.plot(codes, error, color=COLOURS[corner], label=f"{corner}, trim {model['trim_code']}")
+        # Chain readings are untrimmed, so they sit on the curves where the trim word is 0.
         chain = model["chain"]
-        inl.plot([int(code) for code in chain], [value + model["trim_code"] * 0 for value in chain.values()],
-                 "o", color=COLOURS[corner], markersize=3)
+        inl.plot([int(code) for code in chain], list(chain.values()), "o", color=COLOURS[corner], markersize=3)
     transfer.set(xlabel="code", ylabel="output (V)", title="Transfer after trim (model)")
-    inl.set(xlabel="code", ylabel="error (LSB)", title="INL after trim (model)", ylim=(-1, 1))
+    inl.set(xlabel="code", ylabel="error (LSB)", title="INL after trim (model, dots chain)", ylim=(-1, 1))
     inl.axhline(0, color="grey", linewidth=0.5)
     inl.legend(fontsize=7)
     transfer.legend(fontsize=7)
@@ -81,7 +81,7 @@ def ripple(run, out):
     amplitude = np.maximum(np.array(model["output_spectrum_lsb"]), 1e-9)
     spectrum.semilogy(frequencies / 1e6, amplitude, color=COLOURS[corner], linewidth=0.8)
     spectrum.set(xlabel="frequency (MHz)", ylabel="amplitude (LSB)", ylim=(1e-6, 1),
-                 title=f"Output spectrum, code {model['ripple_code']}, {corner} (model)")
+                 title=f"Spectrum, code {model['ripple_code']}, {corner} (model)")
     save(figure, out / "ripple.png")
 
 

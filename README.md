@@ -29,11 +29,19 @@ Two whole runs give the figures below. **Extracted** is `signoff run signoff/bit
 | Bias and OTA start, from zero current with the supply up and on a 1 ms ramp from zero, 0 C and 70 C | starts | starts | starts | every corner |
 | Analog power (bias, OTA, driver, ladder) at code 128 | at most 6 uW (stretch 4 uW) | 2.44 uW | 2.47 uW | tt |
 | Retiming flip-flop power at code 128 (reported) | none | 1.01 uW | 0.99 uW | tt |
+| INL after trim over codes 32 to 224, model | within 1 LSB (stretch 0.5 LSB) | no value [3] | 0.064 LSB | ff_hot, code 128 |
+| Model against transistors at codes 40, 96, 128, 160 and 216 | within 0.5 LSB | no value [3] | 0.0067 LSB | ff_hot, code 96 |
+| Worst ripple over codes 32 to 224, model (project row) | at most 0.5 LSB | no value [3] | 0.359 LSB | ff_hot, code 85 |
+| Ripple on transistors at the model's worst code (project row) | at most 0.5 LSB | no value [3] | 0.360 LSB | ff_hot, code 85 |
+| Modulator testbench mismatches against the model's streams, and unknown outputs after reset | 0 and 0 | no value [3] | 0 and 0 | Icarus |
+| Modulator setup and hold slack, slow and fast corners with 5% derate | at least 0 ns | no value [3] | 96.8 and 0.131 ns | routed netlist |
+| Modulator routing and DRC violations | 0 | no value [3] | 0 | routed layout |
 
 [1] On the schematic netlists 9 of the 33 trim runs stopped, each on an operating point that ngspice reached only by source stepping after gmin stepping failed (at an internal node of the OTA's resistor units), which the trim bench treats as an error. The extracted runs reach every operating point by gmin stepping. This is listed in `signoff/pending`.
 [2] The schematic run used the startup deck before its 1 TOhm node shunt and its check of the zero-current hold were added; see the design notes.
+[3] The schematic run was made before the model, logic and flow benches were built. The logic and flow rows hold no analog cell, so their figures in the extracted column come from the RTL and the routed modulator of the same run.
 
-INL after trim and the model's agreement with the transistors have no figure yet: the Python model is not built. The same extracted run gives the OTA a PSRR of at least 87.8 dB (ff_hot, 75 mV, from `ota_loop`), and catches both planted circuit faults: `nulling_bypassed` at 43.2 degrees of phase margin and `startup_open` at 1.41 us to 256 us of start time.
+The extracted run ends SIGNOFF PASS. It gives the OTA a PSRR of at least 87.8 dB (ff_hot, 75 mV, from `ota_loop`) and catches all four planted faults of `signoff/bitrim.toml`: `nulling_bypassed` at 43.2 degrees of phase margin, `startup_open` at 1.41 us to 256 us of start time, `trim_sign_not_extended` (the trim's sign bit not extended in the modulator) at 1105 stream mismatches, and `ladder_unit_half_length` (the ladder's rhigh unit entered and drawn at half its length) at 1.149 LSB of model ripple (ff_hot). The datasheet, `doc/datasheet.md`, gives every figure over the corners with its curves.
 
 ### Drawn cells
 
@@ -61,7 +69,13 @@ Each drawn cell is one Magic Tcl script under `layout/`, signed off in a configu
 | `make stop-repro` | a chain reading that stops on a too-small time step | stops at 4.94006 us |
 | `make stop-trace` | the same reading with the kit's models loaded through a tracing wrapper (`benches/osdi_trace.c`) | the 156 ps step after 4.940056509 us diverges to NaN across the master latch's flip, and every shorter retry starts from that NaN; the cause lies in ngspice |
 
-The Python model, the modulator's own testbench and flow, and the datasheet are not built yet. They and every unmet figure are listed in `signoff/pending`, which CI prints.
+What is still open is listed in `signoff/pending`, which CI prints: the CI time, the stopped transients' cause in ngspice, and the schematic run's trim operating points.
+
+### Model, logic and flow
+
+- `bitrim/model.py` is the chain's model (stream, filter transfer, edge and driver-resistance error, buffer offset and ladder drop, ripple, noise, trim and INL). The bench `model` feeds it from block benches of the extracted cells at each corner (`benches/driver_edges.sp`, an `.ac` and a `.noise` of the ladder and buffer, buffer operating points) and reads the chain on transistors at codes 40, 96, 128, 160 and 216; `model_ripple` runs the chain's ripple bench at the model's worst code.
+- `rtl/tb/` holds the modulator's self-checking testbench, which compares its stream clock by clock with the model's streams for 35 codes and trims that reach the ends of code plus trim, and its reset test. `benches/logic.py` runs both under Icarus Verilog.
+- `flow/run.sh` takes the modulator through the kit's stock OpenROAD flow (platform ihp-sg13g2, 8 MHz, slow and fast corners with a 5% derate, and typical for power) and the kit's KLayout DRC deck; `benches/flow.py` reads its reports. The deck's global density rules, which judge a whole chip after fill, are switched off, and the flow's own LVS step compares nothing on this platform, so it is not run.
 
 ## Use
 
@@ -75,11 +89,11 @@ The tests run the unit tests and then the sign-off of every configuration in `si
 
 Both build what they need from source (xschem netlists of the leaf cells and the Verilator model of the modulator). `.ci/run` does the same from a clean clone, installs the Python packages, and prints `signoff/pending` and the run's wall time.
 
-The project needs ngspice with d_cosim and OSDI, Verilator, xschem, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), Python 3 with pytest, and `signoff`, the sign-off command installed on this machine. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice with d_cosim and OSDI, Verilator, xschem, Icarus Verilog, Magic, KLayout, OpenROAD-flow-scripts with Yosys and OpenROAD under `$FLOW_HOME` (default `/opt/orfs/flow`), the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), Python 3 with pytest, numpy, scipy and matplotlib, and `signoff`, the sign-off command installed on this machine. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-The whole `.ci/run` on a clean clone with an empty HOME took 29 minutes (1740 s) on 8 cores, within the 30 minutes that CI aims at; the spec group of `signoff run signoff/bitrim.toml` on the extracted cells took 1661 s of that. The chain transients make up almost all of it: the ripple runs (about 64 CPU minutes), the trim runs (about 63), the step runs (about 51) and the dc runs (about 23), estimated from each run folder's first and last file times. The main job's dc run alone takes about 6 minutes.
+The whole `.ci/run` on a clean clone with an empty HOME took 35 minutes (2100 s) on 8 cores, over the 30 minutes that CI aims at, and it stands in `signoff/pending`; the spec group of `signoff run signoff/bitrim.toml` took 1916 s of that. The run before the model, logic and flow benches were added took 29 minutes (1740 s). The chain transients make up almost all of it: the ripple runs, the trim runs, the step runs, the dc runs and the model's ripple runs on transistors, each some 20 to 65 CPU minutes. The main job's dc run alone takes about 6 minutes.
 
-`make layout` draws the four cells into `build/gds/` (Magic, then `layout/rhigh_layers.py`, which adds the layers that Magic leaves out of rhigh), `make rules` measures them, and `make plots` redraws the pictures in `doc/`.
+`python3 doc/plots.py RUN` draws the datasheet's curves from a sign-off run's spec folder (the figures in `doc/` come from `build/signoff/bitrim/spec` of the clean clone's run). `make layout` draws the four cells into `build/gds/` (Magic, then `layout/rhigh_layers.py`, which adds the layers that Magic leaves out of rhigh), `make rules` measures them, and `make plots` redraws the pictures in `doc/`.
 
 ## Files
 

@@ -77,3 +77,5 @@ Each entry is a failure met while building BITRIM, with its cause and the fix.
 - **A quarter-width pull-up moved the model but passed its INL row.** The first planted circuit fault for the model drew and entered the driver's pull-up with 2 fingers in place of 8. At ss_cold its on-resistance rose from about 260 ohm to 1391 ohm and its rising edge came 0.22 ns after the falling one, and the model's INL after trim went from 0.02 LSB to 0.31 LSB at code 128, while the chain at codes 40 to 216 agreed with the model within 0.009 LSB (`signoff sim` of model at ss_cold on a patched copy). At 0.31 LSB against the 1 LSB row it was not caught, so it is no planted fault. Swapping the pull-up's and pull-down's sizes gave 0.65 LSB at tt and 0.80 LSB at ff_hot, also inside the row, and at ss_cold the edge bench found no rising edge within 2 ns and gave no figure, which counts as a crash rather than a catch.
 - **Shrinking C1 or C3 in the ladder's layout script left C4 unconnected, and a small C4 was not caught.** The planted ladder fault for the model's ripple row was first a smaller capacitor. The output's Metal3 track runs from the resistor column's right edge to just beyond C4, and C4's via stack sits 3 um into C4, so a smaller C1 or C3 moves C4 to the left of the resistor column, off the track; the extracted ladder then had a floating node and no operating point. C4 itself at a quarter of its area, and then at a side of 5 um, raised the model's worst ripple only to 0.455 and 0.476 LSB at ff_hot, because R4's own capacitance holds the last node, and the 0.5 LSB row was still met. The planted fault is now an rhigh unit of half its length in the schematic generator and the layout, which halves every section's resistance: the model's worst ripple is then 0.511 LSB at tt and 1.149 LSB at ff_hot (`signoff sim` of model on a patched copy).
 - **A shorter warm-up of the ripple bench missed its settling check.** To save CI time, the ripple runs were tried with 32 us of warm-up in place of 64 us (`signoff sim` of ripple at codes 33, 129 and 223, ss_cold and ff_hot). At ff_hot codes 33 and 223 the output then moved by 0.030 and 0.031 LSB between the last two stream periods, over the bench's 0.02 LSB check, so the warm-up stays at 64 us.
+- **ngspice's per-device noise sums of the compiled models were wrong.** In the `.noise` summary of the ladder and buffer, the entry that adds up each OSDI device's noise grew from one device to the next (up to 23 V for a 144 uV total), while the device's own sources (body thermal, 1/f, end resistances, channel, gate) added in power to the total within rounding. The model bench reads only the sources, and checks that their powers add to the total within 1%.
+- **The model's ripple check on transistors took CI over its aim again.** The ripple bench at the model's worst code costs about 7 CPU minutes a corner, and with it the clean clone's `.ci/run` took 35 minutes (2100 s) against 29 minutes before. It is kept, because it is the transistor side of the model's ripple figure (0.3592 against 0.3597 LSB at ff_hot, code 85), and the CI time stays in the pending list.
