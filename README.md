@@ -91,7 +91,7 @@ Both build what they need from source (xschem netlists of the leaf cells and the
 
 The project needs ngspice with d_cosim and OSDI, Verilator, xschem, Icarus Verilog, Magic, KLayout, OpenROAD-flow-scripts with Yosys and OpenROAD under `$FLOW_HOME` (default `/opt/orfs/flow`), the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), Python 3 with pytest, numpy, scipy and matplotlib, and `signoff`, the sign-off command installed on this machine. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-The whole `.ci/run` on a clean clone with an empty HOME took 35 minutes (2100 s) on 8 cores, over the 30 minutes that CI aims at, and it stands in `signoff/pending`; the spec group of `signoff run signoff/bitrim.toml` took 1916 s of that. The run before the model, logic and flow benches were added took 29 minutes (1740 s). The chain transients make up almost all of it: the ripple runs, the trim runs, the step runs, the dc runs and the model's ripple runs on transistors, each some 20 to 65 CPU minutes. The main job's dc run alone takes about 6 minutes.
+The whole `.ci/run` on a clean clone with an empty HOME took 35 minutes (2100 s) on 8 cores, and 36 minutes (2157 s) on a second run of the same revision with the same figures, over the 30 minutes that CI aims at, and it stands in `signoff/pending`; the spec group of `signoff run signoff/bitrim.toml` took 1916 s of that. The run before the model, logic and flow benches were added took 29 minutes (1740 s). The chain transients make up almost all of it: the ripple runs, the trim runs, the step runs, the dc runs and the model's ripple runs on transistors, each some 20 to 65 CPU minutes. The main job's dc run alone takes about 6 minutes.
 
 `python3 doc/plots.py RUN` draws the datasheet's curves from a sign-off run's spec folder (the figures in `doc/` come from `build/signoff/bitrim/spec` of the clean clone's run). `make layout` draws the four cells into `build/gds/` (Magic, then `layout/rhigh_layers.py`, which adds the layers that Magic leaves out of rhigh), `make rules` measures them, and `make plots` redraws the pictures in `doc/`.
 
