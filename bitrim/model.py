@@ -4,11 +4,10 @@ import math
 import numpy as np
 from scipy.integrate import trapezoid
 
-from bitrim import trim
+from bitrim import readings, trim
+from bitrim.trim import CODES, TRIM_MAX, TRIM_MIN
 
-CODES = 256
 CLOCK_HZ = 8e6
-TRIM_MIN, TRIM_MAX = -16, 15
 
 
 class ModelError(ValueError):
@@ -21,7 +20,7 @@ def effective(code, trim_word):
     """Code plus signed trim, clamped to 0 and 255, as the modulator forms it."""
     if not 0 <= code < CODES or not TRIM_MIN <= trim_word <= TRIM_MAX:
         raise ModelError(f"code {code} trim {trim_word} is outside the modulator's inputs")
-    return min(max(code + trim_word, 0), CODES - 1)
+    return readings.level(code, trim_word)
 
 
 def stream(code, trim_word, clocks):
@@ -29,7 +28,7 @@ def stream(code, trim_word, clocks):
     that gains the effective code each clock and gives its carry."""
     eff = effective(code, trim_word)
     k = np.arange(1, clocks + 1)
-    return (k * eff // CODES - (k - 1) * eff // CODES).astype(np.int8)
+    return (readings.ones(eff, k) - readings.ones(eff, k - 1)).astype(np.int8)
 
 
 def fundamental_hz(code, trim_word, clock_hz=CLOCK_HZ):
