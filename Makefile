@@ -64,10 +64,10 @@ flow:
 .PHONY: driver-skew crossings stop-repro stop-trace reading-agreement schematic-run
 
 reading-agreement: all
-	python3 benches/reading_agreement.py doc/reading_agreement.txt
+	python3 sweeps/reading_agreement.py doc/reading_agreement.txt
 
 crossings: all
-	python3 benches/crossings.py doc/crossings.txt -j 4
+	python3 sweeps/crossings.py doc/crossings.txt -j 4
 
 # A chain reading cut from a run that stops on a time step too small
 NGSPICE_KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
@@ -78,7 +78,7 @@ stop-repro: cosim
 	  echo "set num_threads=1"; echo "set norefvalue"; echo "setcs sourcepath = ( \$$sourcepath $(NGSPICE_KIT)/models )"; } > build/stop_repro/.spiceinit
 	cd build/stop_repro && SPICE_USERINIT_DIR=. ngspice -b deck.sp > deck.log 2>&1; grep -E "too small|^reading =" deck.log
 
-# The same reading with each kit model loaded through benches/osdi_trace.c, which prints the
+# The same reading with each kit model loaded through sweeps/osdi_trace.c, which prints the
 # first Newton iterate of each time point at the retiming flip-flop's qb pull-down from
 # 4.9399 us on, and every evaluation that is not finite.
 STOP_TRACE := build/stop_trace
@@ -86,19 +86,19 @@ stop-trace: cosim
 	rm -rf $(STOP_TRACE) && mkdir -p $(STOP_TRACE)/osdi
 	sed 's#$$ROOT#$(CURDIR)#' tests/cases/timestep_stop.sp > $(STOP_TRACE)/deck.sp
 	for osdi in $(NGSPICE_KIT)/osdi/*.osdi; do \
-	  cc -O1 -shared -fPIC -DREAL="\"$$osdi\"" benches/osdi_trace.c -o $(STOP_TRACE)/osdi/$$(basename $$osdi) -ldl -lm || exit 1; \
+	  cc -O1 -shared -fPIC -DREAL="\"$$osdi\"" sweeps/osdi_trace.c -o $(STOP_TRACE)/osdi/$$(basename $$osdi) -ldl -lm || exit 1; \
 	  echo "osdi '$(CURDIR)/$(STOP_TRACE)/osdi/$$(basename $$osdi)'"; done > $(STOP_TRACE)/.spiceinit
 	{ echo "set num_threads=1"; echo "set norefvalue"; echo "setcs sourcepath = ( \$$sourcepath $(NGSPICE_KIT)/models )"; } >> $(STOP_TRACE)/.spiceinit
 	cd $(STOP_TRACE) && OSDI_TRACE_FROM=4.9399e-6 OSDI_TRACE_INST=xret.xm28 SPICE_USERINIT_DIR=. ngspice -b deck.sp > deck.log 2>&1; \
 	  grep -E "^trace|too small" deck.log
 
 driver-skew: netlists layout
-	python3 benches/driver_skew.py doc/driver_skew.txt
+	python3 sweeps/driver_skew.py doc/driver_skew.txt
 
 # The chain's whole sign-off run with every cell on its schematic, for the README's
 # schematic column. Its verdict is recorded with it, whatever it is.
 schematic-run: all
-	python3 benches/schematic_config.py signoff/bitrim.toml build/schematic/bitrim_schematic.toml
+	python3 sweeps/schematic_config.py signoff/bitrim.toml build/schematic/bitrim_schematic.toml
 	signoff run build/schematic/bitrim_schematic.toml -v > doc/schematic_run.txt 2>&1; status=$$?; cat doc/schematic_run.txt; exit $$status
 
 # MAIN JOB

@@ -1,7 +1,7 @@
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).parents[1] / "benches"))
+sys.path.insert(0, str(Path(__file__).parents[1] / "sweeps"))
 import reading_agreement  # noqa: E402
 import sweep  # noqa: E402
 

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).parents[1] / "benches"))
+sys.path.insert(0, str(Path(__file__).parents[1] / "sweeps"))
 import sweep  # noqa: E402
 
 OUTPUT = """signoff sim, bench ota_loop

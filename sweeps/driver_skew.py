@@ -9,7 +9,7 @@ from sweep import PointError, largest, point, table
 
 BENCH = "driver_edges"
 SIGNOFF = "signoff/bitrim.toml"
-CROSSINGS = "benches/crossings.toml"
+CROSSINGS = "sweeps/crossings.toml"
 CORNERS = (("tt", SIGNOFF), ("ss_cold", SIGNOFF), ("ff_hot", SIGNOFF), ("sf", CROSSINGS), ("fs", CROSSINGS))
 TEMPERATURES = (0, 27, 70)
 SUPPLIES = (1.08, 1.2, 1.32)

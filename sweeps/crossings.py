@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 from sweep import PointError, point, table
 
-CONFIG = "benches/crossings.toml"
+CONFIG = "sweeps/crossings.toml"
 CROSSINGS = ("ss_cold_high", "ff_hot_low", "ss_bcs", "ff_wcs")
 SKEWED = ("sf", "fs")
 

@@ -67,7 +67,7 @@ Each drawn cell is one Magic Tcl script under `layout/`, signed off in a configu
 | `make reading-agreement` | trim readings against the dc bench at codes 40, 41, 128, 129, 216 and 217, ss_cold and ff_hot, extracted cells (`doc/reading_agreement.txt`) | differ by at most 0.0072 LSB (limit 0.05 LSB) |
 | `make schematic-run` | the chain's whole run on schematics (`doc/schematic_run.txt`) | the schematic column above |
 | `make stop-repro` | a chain reading that stops on a too-small time step | stops at 4.94006 us |
-| `make stop-trace` | the same reading with the kit's models loaded through a tracing wrapper (`benches/osdi_trace.c`) | the 156 ps step after 4.940056509 us diverges to NaN across the master latch's flip, and every shorter retry starts from that NaN; the cause lies in ngspice |
+| `make stop-trace` | the same reading with the kit's models loaded through a tracing wrapper (`sweeps/osdi_trace.c`) | the 156 ps step after 4.940056509 us diverges to NaN across the master latch's flip, and every shorter retry starts from that NaN; the cause lies in ngspice |
 
 What is still open is listed in `signoff/pending`, which CI prints: the CI time, the stopped transients' cause in ngspice, and the schematic run's trim operating points.
 
@@ -103,7 +103,8 @@ The whole `.ci/run` on a clean clone with an empty HOME took 35 minutes (2100 s)
 | `spice/bitrim.spice` | The macro `bitrim` above the leaf cells |
 | `spice/bitrim_logic.spice` | The modulator in the benches, through d_cosim |
 | `rtl/` | `bitrim_modulator` in SystemVerilog and its single-vector co-simulation wrapper |
-| `benches/` | ngspice decks and the trim command, `chain.inc` for the settled chain, and the scripts of the recorded runs (`crossings.toml` adds the crossing corners) |
+| `benches/` | The sign-off benches: ngspice decks, `chain.inc` for the settled chain, and the trim, model, logic and flow commands |
+| `sweeps/` | The scripts of the recorded runs outside CI (`crossings.toml` adds the crossing corners) |
 | `bitrim/` | Production trim routine and the trim bench's readings, in Python |
 | `tests/` | Unit tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | Configuration, locked limits and the pending list |
