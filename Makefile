@@ -104,6 +104,15 @@ schematic-run: all
 # MAIN JOB
 CODE ?= 128
 
+# The code is checked while the Makefile is read, so that a bad one stops make before
+# anything is built, even under -n. Only the plain decimal spellings of 0 to 255 pass.
+VALID_CODE := $(and $(filter 1,$(words $(CODE))),$(filter $(shell seq 0 255),$(CODE)))
+ifneq ($(filter run,$(MAKECMDGOALS)),)
+ifeq ($(VALID_CODE),)
+$(error CODE=$(CODE) is not a whole number from 0 to 255)
+endif
+endif
+
 .PHONY: run
 
 run: all

@@ -13,42 +13,103 @@ class TrimError(ValueError):
     pass
 
 
+# READINGS FILE
+# A tester writes one statement a line, and '#' starts a comment that runs to the end of its line:
+#
+#     rail volts=0.6
+#     reading code=128 trim=0 volts=0.307969
+#     reading code=128 trim=8 volts=0.326719
+#
+# The rail line gives the rail as read, and each reading line the output at one code and trim
+# word. Fields are name=value with no spaces, in any order, and each one is given exactly once.
+# A code is a whole number from 0 to 255, a trim one from -16 to +15, and volts a finite decimal
+# number, above zero for the rail. There is exactly one rail line, and at most one reading for each
+# code and trim. A second rail line is refused even when it repeats the first, because two rail
+# lines mean that two tester runs were joined, and the file does not say which readings belong
+# to which run. Every refusal names the line it was made on, and a missing rail or reading is
+# reported at the file's last line.
+FIELDS = {"rail": {"volts"}, "reading": {"code", "trim", "volts"}}
+
+# Python's int() and float() also take digit separators, and float() takes nan and inf, none of
+# which a tester writes, so numbers are matched before they are converted.
+WHOLE = re.compile(r"[-+]?[0-9]+")
+DECIMAL = re.compile(r"[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?")
+
+
+class _Refused(Exception):
+    pass
+
+
 def parse(text):
     """Rail voltage and a {(code, trim): volts} table from the readings text."""
-    rail, readings = None, {}
-    for number, raw in enumerate(text.splitlines(), 1):
+    rail, rail_line = None, None
+    readings, reading_lines = {}, {}
+    for number, raw in enumerate(text.split("\n"), 1):
         line = raw.split("#", 1)[0].strip()
         if not line:
             continue
-        kind, *fields = line.split()
-        values = {}
-        for field in fields:
-            match = re.fullmatch(r"(code|trim|volts)=([-+0-9.eE]+)", field)
-            if not match or match[1] in values:
-                raise TrimError(f"line {number}: cannot read '{field}'")
-            values[match[1]] = match[2]
         try:
-            if kind == "rail" and set(values) == {"volts"}:
-                rail = _volts(values["volts"])
-                continue
-            if kind == "reading" and set(values) == {"code", "trim", "volts"}:
-                key = (int(values["code"]), int(values["trim"]))
-                if key in readings:
-                    raise TrimError(f"line {number}: code {key[0]} trim {key[1]} is read twice")
-                readings[key] = _volts(values["volts"])
-                continue
-        except ValueError as error:
-            raise TrimError(f"line {number}: {error}") from None
-        raise TrimError(f"line {number}: cannot read '{raw.strip()}'")
-    if rail is None or rail <= 0:
-        raise TrimError("no rail voltage")
+            kind, values = _statement(line)
+            if kind == "rail":
+                if rail_line is not None:
+                    raise _Refused(f"a second rail line, after the one on line {rail_line}")
+                rail = _decimal(values["volts"])
+                if rail <= 0:
+                    raise _Refused(f"rail {values['volts']} V is not above zero")
+                rail_line = number
+            else:
+                key = (_whole(values["code"], "code", 0, CODES - 1),
+                       _whole(values["trim"], "trim", TRIM_MIN, TRIM_MAX))
+                if key in reading_lines:
+                    raise _Refused(f"code {key[0]} trim {key[1]} is read again, after line {reading_lines[key]}")
+                readings[key] = _decimal(values["volts"])
+                reading_lines[key] = number
+        except _Refused as refusal:
+            raise TrimError(f"line {number}: {refusal}") from None
+    if rail is None:
+        raise TrimError(f"line {last_line(text)}: the file ends without a rail line")
     return rail, readings
 
 
-def _volts(word):
+def last_line(text):
+    return (text[:-1] if text.endswith("\n") else text).count("\n") + 1
+
+
+def _statement(line):
+    kind, *fields = line.split()
+    if kind not in FIELDS:
+        raise _Refused(f"unknown keyword '{kind}'")
+    values = {}
+    for field in fields:
+        name, equals, value = field.partition("=")
+        if not equals or not value:
+            raise _Refused(f"cannot read '{field}' as name=value")
+        if name not in FIELDS[kind]:
+            raise _Refused(f"a {kind} line has no field '{name}'")
+        if name in values:
+            raise _Refused(f"{name} is given twice")
+        values[name] = value
+    missing = sorted(FIELDS[kind] - set(values))
+    if missing:
+        raise _Refused(f"the {kind} has no {' or '.join(missing)}")
+    return kind, values
+
+
+def _whole(word, name, low, high):
+    if not WHOLE.fullmatch(word):
+        raise _Refused(f"{name} '{word}' is not a whole number")
+    value = int(word)
+    if not low <= value <= high:
+        raise _Refused(f"{name} {value} is outside {low} to {high}")
+    return value
+
+
+def _decimal(word):
+    if not DECIMAL.fullmatch(word):
+        raise _Refused(f"volts '{word}' is not a decimal number")
     value = float(word)
     if not math.isfinite(value):
-        raise ValueError(f"'{word}' is not a voltage")
+        raise _Refused(f"volts '{word}' is not finite")
     return value
 
 
@@ -63,7 +124,9 @@ def trim_word(text):
         base = readings[(TRIM_CODE, 0)]
         probe = readings[(TRIM_CODE, PROBE_TRIM)]
     except KeyError as missing:
-        raise TrimError(f"missing reading at code {missing.args[0][0]} trim {missing.args[0][1]}") from None
+        code, trim = missing.args[0]
+        end = last_line(text)
+        raise TrimError(f"line {end}: the file ends without a reading at code {code} trim {trim}") from None
 
     step = (probe - base) / (rail / CODES) / PROBE_TRIM
     if step < 0:
@@ -83,12 +146,21 @@ def main(argv=None):
         print("usage: python3 -m bitrim.trim READINGS", file=sys.stderr)
         return 2
     try:
-        with open(argv[0]) as handle:
-            print(trim_word(handle.read()))
+        with open(argv[0], "rb") as handle:
+            print(trim_word(text(handle.read())))
     except (OSError, TrimError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+def text(data):
+    """The file's bytes as text, refused at the line of the first byte that is not UTF-8."""
+    try:
+        return data.decode("utf-8")
+    except UnicodeDecodeError as error:
+        line = data[:error.start].count(b"\n") + 1
+        raise TrimError(f"line {line}: byte 0x{data[error.start]:02x} is not text") from None
 
 
 if __name__ == "__main__":

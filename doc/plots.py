@@ -2,6 +2,7 @@
 """Datasheet plots from the run folders of one `signoff run signoff/bitrim.toml`."""
 import argparse
 import json
+import math
 import sys
 from pathlib import Path
 
@@ -21,11 +22,17 @@ class PlotError(RuntimeError):
 
 
 def curves(run, corner):
-    path = run / "model" / corner / "model_curves.json"
+    return curves_file(run / "model" / corner / "model_curves.json")
+
+
+def curves_file(path):
     try:
-        return json.loads(path.read_text())
+        model = json.loads(path.read_text())
     except (OSError, json.JSONDecodeError) as error:
         raise PlotError(f"cannot read {path}: {error}") from None
+    if not isinstance(model, dict):
+        raise PlotError(f"{path} holds no model curves")
+    return model
 
 
 def table(path, columns):
@@ -65,7 +72,7 @@ def transfer_and_inl(run, out):
 
 
 def ripple(run, out):
-    figure, (against, spectrum) = plt.subplots(1, 2, figsize=SIZE)
+    figure, against = plt.subplots(figsize=SIZE)
     worst = None
     for corner in CORNERS:
         model = curves(run, corner)
@@ -76,13 +83,73 @@ def ripple(run, out):
     against.axhline(0.5, color="grey", linestyle="--", linewidth=0.8)
     against.set(xlabel="code", ylabel="ripple p-p (LSB)", title="Ripple (model)")
     against.legend(fontsize=7)
-    _, corner, model = worst
-    frequencies = np.array(model["harmonics_hz"])
-    amplitude = np.maximum(np.array(model["output_spectrum_lsb"]), 1e-9)
-    spectrum.semilogy(frequencies / 1e6, amplitude, color=COLOURS[corner], linewidth=0.8)
-    spectrum.set(xlabel="frequency (MHz)", ylabel="amplitude (LSB)", ylim=(1e-6, 1),
-                 title=f"Spectrum, code {model['ripple_code']}, {corner} (model)")
     save(figure, out / "ripple.png")
+
+    _, corner, model = worst
+    spectrum(model, corner, out / "spectrum.png", run / "model" / corner / "model_curves.json")
+
+
+# SPECTRUM
+FLOOR_LSB = 1e-6  # smallest amplitude drawn
+
+
+def tones(model):
+    """Frequencies and amplitudes of the stream harmonics at the model's worst code, with the
+    indices of the fundamental and of the largest other harmonic (None when every other one is
+    below the floor)."""
+    try:
+        code = int(model["ripple_code"])
+        frequencies = np.array(model["harmonics_hz"], dtype=float)
+        amplitude = np.array(model["output_spectrum_lsb"], dtype=float)
+    except (KeyError, TypeError, ValueError) as error:
+        raise PlotError(f"the model curves hold no spectrum: {error!r}") from None
+    if frequencies.ndim != 1 or frequencies.shape != amplitude.shape or not len(frequencies):
+        raise PlotError(f"{frequencies.shape} frequencies against {amplitude.shape} amplitudes")
+    if not np.all(np.isfinite(amplitude)) or np.any(amplitude < 0):
+        raise PlotError("the spectrum holds an amplitude that is negative or not finite")
+    order = np.arange(1, len(frequencies) + 1)
+    if not frequencies[0] > 0 or not np.allclose(frequencies, order * frequencies[0], rtol=1e-9):
+        raise PlotError("the spectrum's frequencies are not the harmonics 1, 2, 3 ... of one period")
+    if not 0 < code < 256:
+        raise PlotError(f"ripple code {code} has no stream tone")
+
+    # A stream at code c repeats every 256 / gcd(c, 256) clocks.
+    fundamental = math.gcd(code, 256) - 1
+    if fundamental >= len(frequencies):
+        raise PlotError(f"the spectrum stops below the fundamental of code {code}")
+    others = amplitude.copy()
+    others[fundamental] = 0
+    largest = int(np.argmax(others))
+    return frequencies, amplitude, fundamental, (largest if others[largest] > FLOOR_LSB else None)
+
+
+def spectrum(model, corner, path, source):
+    """Line spectrum of the output at the model's worst code, one stem a harmonic on a log
+    frequency axis, with the fundamental and the largest other harmonic labelled."""
+    frequencies, amplitude, fundamental, largest = tones(model)
+    shown = amplitude > FLOOR_LSB
+    colour = COLOURS.get(corner, "black")
+    figure, axis = plt.subplots(figsize=SIZE)
+    axis.vlines(frequencies[shown], FLOOR_LSB, amplitude[shown], color=colour, linewidth=0.8)
+    axis.plot(frequencies[shown], amplitude[shown], "o", color=colour, markersize=2.5)
+    axis.set_xscale("log")
+    axis.set_yscale("log")
+    axis.set(xlabel="frequency (Hz)", ylabel="amplitude (LSB)", ylim=(FLOOR_LSB, max(1, 2 * amplitude.max())),
+             xlim=(frequencies[0] / 1.5, frequencies[-1] * 1.5),
+             title=f"Output spectrum at code {model['ripple_code']}, {corner} (model)")
+    labels = [(fundamental, "fundamental")]
+    if largest is not None:
+        labels.append((largest, f"largest harmonic, k = {largest + 1}"))
+    for index, name in labels:
+        axis.annotate(f"{name}\n{hertz(frequencies[index])}, {amplitude[index]:.3g} LSB",
+                      (frequencies[index], max(amplitude[index], FLOOR_LSB)), xytext=(12, 4),
+                      textcoords="offset points", fontsize=7, arrowprops={"arrowstyle": "-", "linewidth": 0.5})
+    figure.text(0.99, 0.01, str(source), fontsize=6, color="grey", ha="right", va="bottom")
+    save(figure, path)
+
+
+def hertz(frequency):
+    return f"{frequency / 1e6:.4g} MHz" if frequency >= 1e6 else f"{frequency / 1e3:.4g} kHz"
 
 
 def step(run, out):
@@ -113,9 +180,16 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", nargs="?", default="build/signoff/bitrim/spec", help="spec run folder")
     parser.add_argument("--out", default="doc", help="folder for the PNG files")
+    parser.add_argument("--spectrum", metavar="JSON",
+                        help="draw only spectrum.png, from one model_curves.json of a model bench run")
     arguments = parser.parse_args()
     run, out = Path(arguments.run), Path(arguments.out)
     try:
+        if arguments.spectrum:
+            path = Path(arguments.spectrum)
+            model = curves_file(path)
+            spectrum(model, model.get("corner", ""), out / "spectrum.png", path)
+            return 0
         for plot in (transfer_and_inl, ripple, step, bode):
             plot(run, out)
     except PlotError as error:

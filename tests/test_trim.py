@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -72,7 +73,92 @@ def test_unreadable(text):
 
 def test_command_fails_on_garbled_file(capsys):
     assert trim.main([str(CASES / "trim_garbled.txt")]) == 1
-    assert "cannot read" in capsys.readouterr().err
+    assert "line 2: volts '0.30O969'" in capsys.readouterr().err
+
+
+# REFUSED FILES
+# Each file, the line its refusal must name, and a word of the reason.
+REFUSED = [
+    ("trim_second_rail.txt", 5, "second rail"),
+    ("trim_repeated_rail.txt", 3, "second rail"),
+    ("trim_repeated_reading.txt", 5, "read again"),
+    ("trim_repeated_field.txt", 3, "given twice"),
+    ("trim_code_above_range.txt", 5, "code 300 is outside 0 to 255"),
+    ("trim_code_below_range.txt", 3, "code -1 is outside 0 to 255"),
+    ("trim_code_fraction.txt", 5, "not a whole number"),
+    ("trim_code_underscore.txt", 3, "not a whole number"),
+    ("trim_trim_outside_range.txt", 5, "trim 16 is outside -16 to 15"),
+    ("trim_trim_below_range.txt", 5, "trim -17 is outside -16 to 15"),
+    ("trim_trim_fraction.txt", 3, "not a whole number"),
+    ("trim_unknown_keyword.txt", 4, "unknown keyword 'readng'"),
+    ("trim_missing_field.txt", 4, "no volts"),
+    ("trim_extra_field.txt", 4, "no field 'temp'"),
+    ("trim_bare_value.txt", 2, "name=value"),
+    ("trim_empty_value.txt", 3, "name=value"),
+    ("trim_spaced_field.txt", 4, "name=value"),
+    ("trim_garbled.txt", 2, "not a decimal number"),
+    ("trim_nan_reading.txt", 3, "not a decimal number"),
+    ("trim_infinite_reading.txt", 4, "not a decimal number"),
+    ("trim_overflow_reading.txt", 4, "not finite"),
+    ("trim_zero_rail.txt", 2, "not above zero"),
+    ("trim_negative_rail.txt", 2, "not above zero"),
+    ("trim_infinite_rail.txt", 2, "not a decimal number"),
+    ("trim_no_rail.txt", 3, "without a rail line"),
+    ("trim_comments_only.txt", 3, "without a rail line"),
+    ("trim_empty.txt", 1, "without a rail line"),
+    ("trim_missing.txt", 2, "without a reading at code 128 trim 8"),
+]
+
+
+def named_once(message, line):
+    return re.findall(r"line \d+:", message) == [f"line {line}:"] and message.startswith(f"line {line}: ")
+
+
+@pytest.mark.parametrize("name, line, reason", REFUSED)
+def test_refused_file(name, line, reason):
+    with pytest.raises(trim.TrimError) as refusal:
+        trim.trim_word(read(name))
+    assert named_once(str(refusal.value), line), str(refusal.value)
+    assert reason in str(refusal.value)
+
+
+@pytest.mark.parametrize("name, line, reason", [*REFUSED, ("trim_not_text.txt", 3, "byte 0xb5 is not text")])
+def test_command_refuses_file(name, line, reason, capsys):
+    assert trim.main([str(CASES / name)]) == 1
+    message = capsys.readouterr().err.strip().removeprefix("trim: ")
+    assert named_once(message, line), message
+    assert reason in message
+
+
+def test_refusal_follows_its_line():
+    # The same refused statement moved down the file names its new line.
+    text = read("trim_second_rail.txt").replace("rail volts=0.56\n", "")
+    text = text.replace("rail volts=0.6\n", "rail volts=0.6\n# tester comment\n\nrail volts=0.6\n")
+    with pytest.raises(trim.TrimError, match=r"^line 5: a second rail line, after the one on line 2$"):
+        trim.trim_word(text)
+
+
+def test_every_case_file_is_tested():
+    named = {name for name, _, _ in REFUSED} | {
+        "trim_not_text.txt", "trim_normal.txt", "trim_negative.txt", "trim_doubled_step.txt",
+        "trim_flipped_sign.txt"}
+    assert {path.name for path in CASES.glob("trim_*.txt")} == named
+
+
+def test_windows_line_ends():
+    assert trim.trim_word(read("trim_normal.txt").replace("\n", "\r\n")) == -3
+    with pytest.raises(trim.TrimError, match="^line 5: "):
+        trim.trim_word(read("trim_second_rail.txt").replace("\n", "\r\n"))
+
+
+def test_fields_in_any_order():
+    text = "rail volts=0.6\nreading volts=0.307969 trim=0 code=128\nreading trim=+8 code=128 volts=3.26719e-1\n"
+    assert trim.trim_word(text) == -3
+
+
+def test_range_ends_are_taken():
+    ends = "reading code=0 trim=-16 volts=0\nreading code=255 trim=15 volts=0.6\n"
+    assert trim.trim_word(read("trim_normal.txt") + ends) == -3
 
 
 def test_command_prints_word(capsys):

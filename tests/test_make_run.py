@@ -1,0 +1,45 @@
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).parents[1]
+RUN_LINE = "signoff sim signoff/bitrim.toml dc --corner tt --at code={code} --out build/run"
+
+
+def make(*arguments):
+    """`make -n` in the project root, so that nothing is built or simulated whatever the check does.
+    An outer make's flags are dropped because they would reach this one through the environment."""
+    if shutil.which("make") is None:
+        pytest.fail("make is not installed")
+    environment = {name: value for name, value in os.environ.items()
+                   if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "CODE")}
+    return subprocess.run(["make", "-n", *arguments], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("code", ["300", "256", "abc", "-1", "12.5", "", "1e2", "+5", "007", "1 2", "%"])
+def test_run_refuses_code_before_anything(code):
+    done = make("run", f"CODE={code}")
+    assert done.returncode != 0
+    assert f"CODE={code} is not a whole number from 0 to 255" in done.stderr
+    assert done.stdout == ""
+
+
+@pytest.mark.parametrize("code", ["0", "128", "255"])
+def test_run_takes_code_in_range(code):
+    done = make("run", f"CODE={code}")
+    assert done.returncode == 0, done.stderr
+    assert RUN_LINE.format(code=code) in done.stdout.splitlines()
+
+
+def test_run_defaults_to_code_128():
+    done = make("run")
+    assert done.returncode == 0, done.stderr
+    assert RUN_LINE.format(code=128) in done.stdout.splitlines()
+
+
+def test_other_targets_ignore_code():
+    assert make("netlists", "CODE=300").returncode == 0
