@@ -151,3 +151,9 @@ doc/%.png: build/gds/%.gds layout/plot.py
 # LU.b and the wide-metal spacing rules, measured by our own script on every drawn cell
 rules: layout
 	python3 layout/rules.py $(LAYOUTS)
+
+# Start, end and duration of every run of the last whole sign-off run of the chain
+.PHONY: run-times
+
+run-times:
+	python3 sweeps/run_times.py build/signoff/bitrim/spec doc/run_times.txt

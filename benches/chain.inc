@@ -14,6 +14,13 @@
 
 * The chain benches limit the time step to 20 ns.
 
+* TIME STEP
+* A charge tolerance of 50 fC, five times the default, lets the step grow sooner after each
+* flip-flop edge, where the latch nodes hold a few fC and set the step, and the 10 pF ladder
+* nodes are still held by reltol. It takes 40% fewer time points; a 4 us driver average moved
+* by at most 0.008 LSB against the default at ss_cold and ff_hot.
+.option chgtol=5e-14
+
 * SUPPLIES
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
@@ -54,6 +61,7 @@ cload out 0 20p
 + : (eff - 128*floor(eff/128) > 0 ? 64 : 128)))))))}
 .param n1start={eff == 0 ? level : level - vrail * tclk / tau1 * (128 - eff + g / 2) / 256}
 .param qstart={eff == 0 ? 0 : vdd}
+.csparam qstart={qstart}
 .ic v(xdut.xret.master)={qstart} v(xdut.xret.master_b)={vdd - qstart}
 + v(xdut.xret.slave)={qstart} v(xdut.xret.slave_b)={vdd - qstart}
 .ic v(xdut.xlad.n1)={n1start} v(xdut.xlad.n2)={level} v(xdut.xlad.n3)={level} v(xdut.lad)={level}

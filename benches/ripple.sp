@@ -3,7 +3,7 @@ BITRIM output ripple over one stream period
 .param code=129
 
 .control
-save v(out)
+save v(out) v(xdut.xret.master) v(xdut.xret.master_b) v(xdut.xret.slave) v(xdut.xret.slave_b)
 let period = 256 * 125n
 let first = warm
 let second = warm + period
@@ -18,6 +18,19 @@ if reached lt stop - 1n
   echo "error: the transient stopped at $&reached s"
   quit 1
 end
+let chain_us = reached * 1e6
+print chain_us
+
+* START STATE
+* ngspice drops an .ic on a net that the layout has renamed with only a warning, so the
+* latch is read back at the first time point.
+let start_error = abs(v(xdut.xret.master)[0] - qstart) + abs(v(xdut.xret.slave)[0] - qstart)
+let start_error = start_error + abs(v(xdut.xret.master_b)[0] + qstart - supply) + abs(v(xdut.xret.slave_b)[0] + qstart - supply)
+if start_error gt 0.01
+  echo "error: the flip-flop did not start from its .ic state"
+  quit 1
+end
+
 meas tran out1 avg v(out) from=$&first to=$&second
 meas tran out2 avg v(out) from=$&second to=$&stop
 meas tran high max v(out) from=$&second to=$&stop

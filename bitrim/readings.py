@@ -109,6 +109,9 @@ def reading(log, temp, name="reading"):
     """The one value of the name that an ngspice log prints, after checking that the run was clean."""
     if re.search(r"(?im)^error|failed|aborted|too small", log):
         raise ReadingError("the run reports an error")
+    # A renamed net drops its .ic with no more than this warning, and the latch then starts anywhere.
+    if "IC on non-existent node" in log:
+        raise ReadingError("an .ic names a node that the netlist does not have")
     temps = {float(t) for t in re.findall(r"Doing analysis at TEMP = (\S+)", log)}
     if temps != {float(temp)}:
         raise ReadingError(f"the run was at {sorted(temps)} C, not {temp:g} C")

@@ -162,6 +162,12 @@ def test_two_readings_fail():
         readings.reading(text, 27)
 
 
+def test_dropped_start_state_fails():
+    warning = "Warning : IC on non-existent node - xdut.xret.master, ignored\n"
+    with pytest.raises(readings.ReadingError, match="node that the netlist does not have"):
+        readings.reading(warning + log("reading_clean.log"), 27)
+
+
 def test_stopped_run_is_recognised():
     assert readings.stopped(log("reading_stopped.log"))
     assert not readings.stopped(log("reading_clean.log"))
