@@ -99,23 +99,23 @@ rect -0.4 -1.6 66.9 -0.9 metal1
 # MIRROR AND START-UP PMOS
 # Gate strips face down to the tracks, sources face up to the well tie.
 set row 5.0
-device sg13_lv_pmos m3 2.0 $row w 1 l 2 nf 3 guard 0 topc 0 botc 1 viagate 0 conn_gates 1
-device sg13_lv_pmos m4 11.0 $row w 1 l 2 nf 3 guard 0 topc 0 botc 1 viagate 0 conn_gates 1
+device sg13_lv_pmos m3 2.0 $row w 3 l 2 nf 1 guard 0 topc 0 botc 1 viagate 0
+device sg13_lv_pmos m4 11.0 $row w 3 l 2 nf 1 guard 0 topc 0 botc 1 viagate 0
 device sg13_lv_pmos m5 20.5 $row w 1 l 2 nf 1 guard 0 topc 0 botc 1 viagate 0
 device sg13_lv_pmos m7 25.0 $row w 0.3 l 4 nf 1 guard 0 topc 0 botc 1 viagate 0
 
 set top [expr {$row + 1.34}]
-foreach {x track} {2.46 2.55 7.22 2.55 11.46 3.25 16.22 3.25 20.96 3.95} {
+foreach {x track} {2.46 2.55 11.46 3.25 20.96 3.95} {
     drop $x $top $track
 }
 drop 25.46 [expr {$row + 0.5}] $vbn
 rect 25.31 [expr {$row + 0.415}] 25.61 [expr {$row + 0.95}] metal1
 rect 29.74 [expr {$row + 0.3}] 29.94 [expr {$row + 1.05}] metal2
 
-foreach x {4.84 9.60 13.84 18.60 23.34} {
-    rect [expr {$x - 0.15}] [expr {$row + 1.2}] [expr {$x + 0.15}] 7.5 metal1
+foreach x {4.84 13.84 23.34} {
+    rect [expr {$x - 0.15}] [expr {$row + 1.2}] [expr {$x + 0.15}] 9.5 metal1
 }
-rect 29.69 [expr {$row + 0.415}] 29.99 7.5 metal1
+rect 29.69 [expr {$row + 0.415}] 29.99 9.5 metal1
 
 foreach {x track} {3.65 2.55 12.65 2.55 22.2 2.55 26.9 3.95} {
     rect [expr {$x - 0.2}] [expr {$row - 0.25}] [expr {$x + 0.2}] [expr {$row + 0.23}] metal1
@@ -124,10 +124,10 @@ foreach {x track} {3.65 2.55 12.65 2.55 22.2 2.55 26.9 3.95} {
 }
 
 # WELL AND TIE
-rect 0.5 4.4 31.5 8.5 nwell
-rect 1.0 7.0 31.0 8.0 nsd
-rect 1.1 7.1 30.9 7.9 nsc
-rect 1.1 7.1 30.9 7.9 metal1
+rect 0.5 4.4 31.5 10.5 nwell
+rect 1.0 9.0 31.0 10.0 nsd
+rect 1.1 9.1 30.9 9.9 nsc
+rect 1.1 9.1 30.9 9.9 metal1
 
 # TRACK METAL
 rect 2.2 [expr {$vbp - 0.15}] 47.2 [expr {$vbp + 0.15}] metal3
@@ -164,7 +164,7 @@ stack sense_stack metal3 metal6 67.3 $sense
 rect 67.3 [expr {$sense - 1.05}] 71.0 [expr {$sense + 1.05}] metal6
 
 # PORTS
-box 1.5um 7.2um 2.5um 7.8um
+box 1.5um 9.2um 2.5um 9.8um
 label vdda c metal1
 port make 1
 box 0um -1.5um 1um -1.0um

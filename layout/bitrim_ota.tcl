@@ -84,15 +84,15 @@ proc tap {x pad track} {
 # MIDDLE TRACKS
 # Between the PMOS row above and the NMOS array below. PMOS drains and gates come down,
 # NMOS drains and gates come up, and no two columns that share a span share an x.
-track vbn 3.5 -3.2 85.5
+track vbn 3.5 -3.2 101.15
 track vcn 4.2 -27.7 67.5
 track fold2 4.9 17.3 81.3
 track fold1 5.6 9.0 72.3
-track stage1 6.3 49.7 101.15
+track stage1 6.3 49.7 103.6
 track load 7.0 27.0 61.2
 track inp 7.7 -1.0 21.2
 track inn 8.4 -1.0 24.1
-track vbp 9.1 -1.0 30.4
+track vbp 9.1 -1.0 7.45
 
 # NMOS ARRAY
 # Eleven 2u / 8u units at a 9 um pitch: dummy, M3A, M4A, M8, M4B, M15, M3B, M9, M3C, M4C,
@@ -135,55 +135,30 @@ rect -0.3 -1.3 99.0 -0.5 psd
 rect -0.2 -1.2 98.9 -0.6 psc
 rect -0.2 -1.2 98.9 -0.6 metal1
 
-# SECOND-STAGE SINK
-# M6 as two rows of eleven fingers on a shared tie strip. The rows' drain columns line up,
-# so one Metal2 column joins both and drops to the out bus.
-device sg13_lv_nmos m6_upper 3.0 -4.3 w 2 l 8 nf 11 guard 0 botc 0 viagate 0 conn_gates 1
-device sg13_lv_nmos m6_lower 3.0 -8.65 w 2 l 8 nf 11 guard 0 topc 0 botc 1 viagate 0 conn_gates 1
-set out -9.3
-rect 2.9 -9.6 100.0 -9.0 metal3
-for {set k 0} {$k < 12} {incr k} {
-    set x [expr {3.15 + 8.38 * $k}]
-    if {$k % 2 == 0} {
-        drop $x -4.05 $out
-    } else {
-        rect [expr {$x - 0.15}] -5.3 [expr {$x + 0.15}] -4.0 metal1
-        rect [expr {$x - 0.15}] -6.4 [expr {$x + 0.15}] -4.9 metal1
-    }
-}
-rect -0.3 -5.5 96.0 -4.7 psd
-rect -0.2 -5.4 95.9 -4.8 psc
-rect -0.2 -5.4 95.9 -4.8 metal1
-rect -0.2 -5.4 0.3 -0.6 metal1
-
-# Both gate strips reach a vbn column left of the rows.
-rect 1.75 -1.98 3.3 -1.82 metal1
-rect 1.75 -8.58 3.3 -8.42 metal1
-foreach y {-1.9 -8.5} {
-    rect 1.75 [expr {$y - 0.2}] 2.25 [expr {$y + 0.2}] metal1
-    cut sg13g2::via1_draw 2.0 $y
-}
-drop 2.0 -8.5 $vbn
-
 # PMOS ROW
 # Gate strips face down to the middle tracks. Sources rise to the well tie or to the upper
 # tracks. The pair is an ABBA row with a dummy at each end.
 set row 10.0
 set strip 10.15
 track tail 13.2 0.36 24.79
-track upper1 13.9 32.81 47.15
+track upper1 13.9 32.81 44.39
 track upper2 14.6 51.09 57.01
 set high [expr {$row + 2.34}]
 set low [expr {$row + 1.34}]
 
 proc supply {x from} {
-    rect [expr {$x - 0.15}] $from [expr {$x + 0.15}] 15.5 metal1
+    rect [expr {$x - 0.15}] $from [expr {$x + 0.15}] 19.5 metal1
 }
 
-device sg13_lv_pmos m5 0.0 $row w 1 l 2 nf 4 guard 0 topc 0 botc 1 viagate 0 conn_gates 1
-foreach x {0.46 5.22 9.98} {drop $x $low $tail}
-foreach x {2.84 7.60} {supply $x [expr {$row + 1.2}]}
-gate 3.65 $strip $vbp
+device sg13_lv_pmos m5 0.0 $row w 4 l 2 nf 1 guard 0 topc 0 botc 1 viagate 0
+drop 0.46 $low $tail
+supply 2.84 [expr {$row + 1.2}]
+gate 1.65 $strip $vbp
+
+device sg13_lv_pmos m14 3.4 $row w 3 l 6.5 nf 1 guard 0 topc 0 botc 1 viagate 0
+drop 3.86 [expr {$row + 0.4}] $vcn
+supply 10.74 [expr {$row + 1.2}]
+gate 7.3 $strip $vbp
 
 set pair {dummy 11.2 M1A 14.1 M2A 17.0 M2B 19.9 M1B 22.8 dummy 25.7}
 foreach {role x} $pair {
@@ -209,25 +184,20 @@ foreach {role x} $pair {
     }
 }
 
-device sg13_lv_pmos m14 28.6 $row w 1 l 2 nf 1 guard 0 topc 0 botc 1 viagate 0
-drop 29.06 [expr {$row + 0.4}] $vcn
-supply 31.44 [expr {$row + 1.2}]
-gate 30.25 $strip $vbp
-
 # Self-cascode loads, mirrored about the middle of the pair of stacks
 device sg13_lv_pmos m10 32.5 $row w 2 l 8 nf 1 guard 0 topc 0 botc 1 viagate 0
 drop 32.96 $high $upper1
 supply 41.34 [expr {$row + 2.2}]
 gate 37.15 $strip $load
 
-device sg13_lv_pmos m12 42.4 $row w 2 l 1 nf 4 guard 0 topc 0 botc 1 viagate 0 conn_gates 1
-foreach x {42.86 45.62 48.38} {drop $x [expr {$row + 0.4}] $load}
-foreach x {44.24 47.0} {drop $x $high $upper1}
+device sg13_lv_pmos m12 42.4 $row w 8 l 1 nf 1 guard 0 topc 0 botc 1 viagate 0
+drop 42.86 [expr {$row + 0.4}] $load
+drop 44.24 $high $upper1
 gate 43.55 $strip $load
 
-device sg13_lv_pmos m13 49.4 $row w 2 l 1 nf 4 guard 0 topc 0 botc 1 viagate 0 conn_gates 1
-foreach x {49.86 52.62 55.38} {drop $x [expr {$row + 0.4}] $stage1}
-foreach x {51.24 54.0} {drop $x $high $upper2}
+device sg13_lv_pmos m13 49.4 $row w 8 l 1 nf 1 guard 0 topc 0 botc 1 viagate 0
+drop 49.86 [expr {$row + 0.4}] $stage1
+drop 51.24 $high $upper2
 gate 50.55 $strip $load
 
 device sg13_lv_pmos m11 56.4 $row w 2 l 8 nf 1 guard 0 topc 0 botc 1 viagate 0
@@ -236,43 +206,46 @@ supply 65.24 [expr {$row + 2.2}]
 gate 61.05 $strip $load
 
 # WELL AND TIE
-rect -0.6 9.6 66.3 18.5 nwell
-rect -0.2 15.2 65.9 16.2 nsd
-rect -0.1 15.3 65.8 16.1 nsc
-rect -0.1 15.3 65.8 16.1 metal1
+# The tie runs on to the second stage's well.
+rect -0.6 9.6 66.3 20.4 nwell
+rect 66.3 18.0 102.6 20.4 nwell
+rect -0.2 19.0 102.2 20.0 nsd
+rect -0.1 19.1 102.1 19.9 nsc
+rect -0.1 19.1 102.1 19.9 metal1
 
 # SECOND STAGE
-# M7 sits above the well tie with its gate strip on top. Drains rise to the out track and
-# sources drop to the tie. The gate via sits over a source column.
-device sg13_lv_pmos m7 1.0 16.6 w 1 l 2 nf 26 guard 0 botc 0 viagate 0 conn_gates 1
-track output 18.9 1.31 99.65
-track gain 19.6 60.81 103.6
-for {set k 0} {$k < 27} {incr k} {
-    set x [expr {1.46 + 2.38 * $k}]
-    if {$k % 2 == 0} {
-        drop $x 17.88 $output
-    } else {
-        rect [expr {$x - 0.15}] 15.5 [expr {$x + 0.15}] 17.1 metal1
-    }
-}
-gate 60.96 18.13 $gain
+# M7 stands at the right end of the tracks, its gate strip under stage1, sources rising
+# to the tie and its drain column dropping to the out bus. M6 sits beside the Miller
+# capacitor, its drain up to the out bus and its gate strip up to a vbn column.
+device sg13_lv_pmos m7 96.7 4.5 w 13 l 2 nf 2 guard 0 topc 0 botc 1 viagate 0 conn_gates 1
+supply 97.16 17.0
+supply 101.92 17.0
+gate 98.35 4.65 $stage1
 
-# The out and stage1 columns run down the right edge, clear of every device column.
-drop 99.5 $output $out
-cut sg13g2::via2_draw 99.5 $output
-drop 101.0 $gain $stage1
-cut sg13g2::via2_draw 101.0 $gain
+set out -9.3
+rect 2.9 -9.6 105.73 -9.0 metal3
+drop 99.54 5.5 $out
+
+device sg13_lv_nmos m6 97.0 -26.9 w 16.5 l 8 nf 1 guard 0 botc 0 viagate 0
+drop 105.53 -10.5 $out
+gate 101.0 -10.0 $vbn
+
+# Tie column beside M6, joined to the array's tie and to the source of M6
+rect 95.6 -27.0 96.4 -0.9 psd
+rect 95.7 -26.9 96.3 -0.6 psc
+rect 95.7 -26.9 96.3 -0.6 metal1
+rect 96.0 -19.0 97.3 -18.0 metal1
 
 # NULLING RESISTOR
 # Seven units from stage1 at the top of the first to zero at the foot of the last.
 set ends [resistor r2 103.0 -3.24 21.35 7]
-tap 103.45 [lindex $ends 1] $gain
+tap 103.45 [lindex $ends 1] $stage1
 set last [expr {103.45 + 6 * 0.98}]
 rect [expr {$last - 0.23}] -4.9 [expr {$last + 0.23}] [expr {[lindex $ends 0] + 0.15}] metal1
 stack zero_stack metal1 metal6 $last -4.5
 
 # MILLER CAPACITOR
-# Four units in a row under the sink. Bottom plates (out) join in Metal5 and reach the out
+# Four units in a row under the array. Bottom plates (out) join in Metal5 and reach the out
 # bus through stacks, top plates (zero) join in TopMetal1 and run to the resistor's foot.
 set pitch 23.27
 for {set j 0} {$j < 4} {incr j} {
@@ -296,7 +269,7 @@ tap -27.55 [lindex $ends 1] $vcn
 tap [expr {-27.55 + 25 * 0.98}] [lindex $ends 1] $vbn
 
 # PORTS
-box 0um 15.4um 1um 16.0um
+box 0um 19.2um 1um 19.8um
 label vdda c metal1
 port make 1
 box 0.6um -1.1um 1.4um -0.7um

@@ -6,18 +6,18 @@ S {}
 E {}
 T {BETA MULTIPLIER} 40 -560 0 0 0.4 0.4 {}
 T {About 0.15 uA a branch at tt, set by n Vt ln 8 across R1. The loop devices run in weak inversion.
-vbp is the gate voltage for the OTA's PMOS sources, which repeat the M3 finger (1u / 2u).} 40 -520 0 0 0.2 0.2 {}
+vbp is the gate voltage for the OTA's PMOS sources, single fingers at least as wide as M3 (3u / 2u).} 40 -520 0 0 0.2 0.2 {}
 C {iopin.sym} 40 -440 0 0 {name=p1 lab=vdda}
 C {iopin.sym} 40 -410 0 0 {name=p2 lab=vss}
 C {opin.sym} 40 -380 0 0 {name=p3 lab=vbp}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -300 0 0 {name=M3 l=2u w=3u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -300 0 0 {name=M3 l=2u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -330 0 1 {name=p4 lab=vdda}
 C {lab_pin.sym} 320 -300 0 1 {name=p5 lab=vdda}
 C {lab_pin.sym} 320 -270 0 1 {name=p6 lab=vbp}
 C {lab_pin.sym} 280 -300 0 0 {name=p7 lab=vbp}
-T {diode for vbp, three fingers of the
-OTA's source unit for a 4 / 3 tail ratio} 340 -380 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 -300 0 0 {name=M4 l=2u w=3u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {diode for vbp, one 3 um finger
+for a 4 / 3 ratio to the OTA's tail} 340 -380 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 -300 0 0 {name=M4 l=2u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -330 0 1 {name=p8 lab=vdda}
 C {lab_pin.sym} 580 -300 0 1 {name=p9 lab=vdda}
 C {lab_pin.sym} 580 -270 0 1 {name=p10 lab=vbn}

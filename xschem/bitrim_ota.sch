@@ -16,12 +16,12 @@ C {ipin.sym} 40 -570 0 0 {name=p4 lab=inp}
 C {ipin.sym} 40 -540 0 0 {name=p5 lab=inn}
 C {opin.sym} 40 -510 0 0 {name=p6 lab=out}
 T {INPUT PAIR} 260 -680 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 -600 0 0 {name=M5 l=2u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 -600 0 0 {name=M5 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 -630 0 1 {name=p7 lab=vdda}
 C {lab_pin.sym} 440 -600 0 1 {name=p8 lab=vdda}
 C {lab_pin.sym} 440 -570 0 1 {name=p9 lab=tail}
 C {lab_pin.sym} 400 -600 0 0 {name=p10 lab=vbp}
-T {four source fingers, 0.2 uA} 460 -640 0 0 0.15 0.15 {}
+T {one 4 um finger, 0.2 uA} 460 -640 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -460 0 0 {name=M1A l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -490 0 1 {name=p11 lab=tail}
 C {lab_pin.sym} 220 -460 0 1 {name=p12 lab=vdda}
@@ -110,12 +110,12 @@ C {lab_pin.sym} 840 -630 0 1 {name=p43 lab=vdda}
 C {lab_pin.sym} 840 -600 0 1 {name=p44 lab=vdda}
 C {lab_pin.sym} 840 -570 0 1 {name=p45 lab=upper1}
 C {lab_pin.sym} 800 -600 0 0 {name=p46 lab=load}
-C {sg13g2_pr/sg13_lv_pmos.sym} 820 -500 0 0 {name=M12 l=1u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 820 -500 0 0 {name=M12 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 840 -530 0 1 {name=p47 lab=upper1}
 C {lab_pin.sym} 840 -500 0 1 {name=p48 lab=vdda}
 C {lab_pin.sym} 840 -470 0 1 {name=p49 lab=load}
 C {lab_pin.sym} 800 -500 0 0 {name=p50 lab=load}
-T {self-cascode load: the 8u / 1u top device (four 2 um fingers) is 32 times
+T {self-cascode load: the 8u / 1u top device (one finger) is 32 times
 stronger than the 2u / 8u one below, which then sits near
 the edge of saturation and lifts the load resistance,
 about 5 dB of first-stage gain over a single device} 660 -460 0 0 0.15 0.15 {}
@@ -124,7 +124,7 @@ C {lab_pin.sym} 1100 -630 0 1 {name=p51 lab=vdda}
 C {lab_pin.sym} 1100 -600 0 1 {name=p52 lab=vdda}
 C {lab_pin.sym} 1100 -570 0 1 {name=p53 lab=upper2}
 C {lab_pin.sym} 1060 -600 0 0 {name=p54 lab=load}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -500 0 0 {name=M13 l=1u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -500 0 0 {name=M13 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1100 -530 0 1 {name=p55 lab=upper2}
 C {lab_pin.sym} 1100 -500 0 1 {name=p56 lab=vdda}
 C {lab_pin.sym} 1100 -470 0 1 {name=p57 lab=stage1}
@@ -144,34 +144,36 @@ T {2u / 8u unit at 0.05 uA holds the fold nodes
 0.12 V to 0.18 V above vss, which leaves the pair
 0.28 V of drain headroom at 75 mV at ff_hot} 860 -290 0 0 0.15 0.15 {}
 T {CASCODE BIAS} 1300 -680 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -600 0 0 {name=M14 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -600 0 0 {name=M14 l=6.5u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1360 -630 0 1 {name=p67 lab=vdda}
 C {lab_pin.sym} 1360 -600 0 1 {name=p68 lab=vdda}
 C {lab_pin.sym} 1360 -570 0 1 {name=p69 lab=vcn}
 C {lab_pin.sym} 1320 -600 0 0 {name=p70 lab=vbp}
-T {one source finger, 0.05 uA} 1380 -640 0 0 0.15 0.15 {}
+T {0.05 uA from one 3u / 6.5u finger, as wide as the bias
+diode, so that its third holds over the corners} 1380 -660 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -330 0 0 {name=M15 l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1360 -360 0 1 {name=p73 lab=vbn}
 C {lab_pin.sym} 1320 -330 0 0 {name=p74 lab=vbn}
 C {lab_pin.sym} 1360 -330 0 1 {name=p75 lab=vss}
 C {lab_pin.sym} 1360 -300 0 1 {name=p76 lab=vss}
-T {diode, the NMOS unit of the sinks and M6} 1380 -300 0 0 0.15 0.15 {}
+T {diode, the NMOS unit of the sinks} 1380 -300 0 0 0.15 0.15 {}
 T {SECOND STAGE} 1640 -680 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 -600 0 0 {name=M7 l=2u w=26u ng=26 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 -600 0 0 {name=M7 l=2u w=26u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1700 -630 0 1 {name=p77 lab=vdda}
 C {lab_pin.sym} 1700 -600 0 1 {name=p78 lab=vdda}
 C {lab_pin.sym} 1700 -570 0 1 {name=p79 lab=out}
 C {lab_pin.sym} 1660 -600 0 0 {name=p80 lab=stage1}
-T {26 fingers of 1u / 2u, in weak inversion at 1.2 uA
+T {two fingers of 13u / 2u, in weak inversion at 1.2 uA
 for gm, with a gate level that leaves the load
 0.28 V at ff_hot} 1720 -650 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 -330 0 0 {name=M6 l=8u w=44u ng=22 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 -330 0 0 {name=M6 l=8u w=16.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 -360 0 1 {name=p81 lab=out}
 C {lab_pin.sym} 1660 -330 0 0 {name=p82 lab=vbn}
 C {lab_pin.sym} 1700 -330 0 1 {name=p83 lab=vss}
 C {lab_pin.sym} 1700 -300 0 1 {name=p84 lab=vss}
-T {22 fingers of the M15 unit, a sink of about 1.2 uA
-at 0.3 V, 12 times one input device for phase margin} 1720 -300 0 0 0.15 0.15 {}
+T {one 16.5u / 8u finger, a sink of about 1.2 uA at 0.3 V (tt),
+12 times one input device for phase margin. A wide finger carries
+2.7 times the current per um of the 2 um unit (2.2 to 3.2 over the corners).} 1720 -300 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 1960 -600 0 0 {name=R2_1 w=0.5e-6 l=21.35e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1960 -630 0 0 {name=p262 lab=stage1}
 C {lab_pin.sym} 1960 -570 0 0 {name=p263 lab=zero1}

@@ -52,6 +52,9 @@ Each entry is a failure met while building BITRIM, with its cause and the fix.
 - **A start time came out negative.** `meas ... when ... rise=1` interpolated a crossing inside the first time step. The bench takes the first time point at or above 90% instead.
 - **The start-up fault was not caught.** With the injector's drain left open (the planted fault startup_open), the beta multiplier still started on leakage at every corner and at 0 C and 70 C, between 25 us and 91 us into a 100 us ramp, and the old startup bench could not tell the two apart. The start from the zero-current state above now tells them apart.
 
+- **Wide fingers carry more current per um than the 2 um unit.** To cut the chain's transistor count, the OTA's second-stage sink M6 (22 fingers of the M15 unit, 2u / 8u) was first drawn as two 22 um fingers. In the kit's models a 22 um finger at l = 8 um carries 3.1 to 3.8 times the current per um of the 2 um unit at the same gate voltage, so the OTA drew 2.92 uA at ss_cold in place of 0.81 uA. M6 is now one 16.5 um finger, which gives 23.6 times the unit's current at tt, 27.3 at ss_cold and 20.4 at ff_hot, against 22.9 to 24.6 with the fingers. The worst extracted phase margin went from 77.5 to 75.8 degrees (ff_hot, 300 mV, `signoff run` of bitrim_ota) and the gain stays at least 73.2 dB (`signoff sim` of ota_loop at every corner).
+- **The cascode bias moved with the diode's finger width.** With the bias diode M3 as one 3 um finger, the 1u / 2u M14 carried 12% to 19% more than its third, and the gain at ff_hot, 75 mV fell to 70.0 dB. M14 is now one 3u / 6.5u finger, as wide as the diode, and holds 0.332 to 0.341 of the diode current over the corners.
+
 ## Layout
 
 - **Magic drew one array unit where three were meant.** LVS counted one NMOS against three, because Magic places no second copy of a generated cell exactly on top of the first. Each device is now generated at its own place and then moved.
@@ -79,3 +82,8 @@ Each entry is a failure met while building BITRIM, with its cause and the fix.
 - **A shorter warm-up of the ripple bench missed its settling check.** To save CI time, the ripple runs were tried with 32 us of warm-up in place of 64 us (`signoff sim` of ripple at codes 33, 129 and 223, ss_cold and ff_hot). At ff_hot codes 33 and 223 the output then moved by 0.030 and 0.031 LSB between the last two stream periods, over the bench's 0.02 LSB check, so the warm-up stays at 64 us.
 - **ngspice's per-device noise sums of the compiled models were wrong.** In the `.noise` summary of the ladder and buffer, the entry that adds up each OSDI device's noise grew from one device to the next (up to 23 V for a 144 uV total), while the device's own sources (body thermal, 1/f, end resistances, channel, gate) added in power to the total within rounding. The model bench reads only the sources, and checks that their powers add to the total within 1%.
 - **The model's ripple check on transistors took CI over its aim again.** The ripple bench at the model's worst code costs about 7 CPU minutes a corner, and with it the clean clone's `.ci/run` took 35 minutes (2100 s) against 29 minutes before. It is kept, because it is the transistor side of the model's ripple figure (0.3592 against 0.3597 LSB at ff_hot, code 85), and the CI time stays in the pending list.
+
+## Simulation cost
+
+- **A charge tolerance of 100 fC moved a reading by 0.05 LSB.** ngspice's time step after each flip-flop edge is set by the charge on the latch nodes, a few fC each, against the default charge tolerance of 10 fC. In profiling copies of the dc deck (8 us, the driver's average from 4 us to 8 us, flip-flop on its schematic, the other cells extracted) a tolerance of 100 fC halved the time points but moved that average by 0.053 LSB at ss_cold, code 129, and 200 fC, 500 fC and 1 pC moved it by 0.064, 0.13 and 0.31 LSB at tt, code 128. At 50 fC the points fell by 40% and the average moved 0.004 LSB at ss_cold and 0.0075 LSB at ff_hot, about as far as the default itself lies from a 2 fC run (0.0076 LSB at ss_cold), so the chain decks use 50 fC. With it the dc bench at tt, code 128 moved from 0.0195 to 0.0210 LSB and the step at ss_cold settled at 179.2 us as before (`signoff sim`, flip-flop on its schematic). Raising the truncation factor trtol from 7 to 20 left every time point where it was.
+- **The step ran 45 us past what it needs.** It ended at 381 us and read its final level over the last stream period of code 32. Code 224 repeats its stream every 8 clocks, so the level is now read over the last 16 us of a run that ends at 336 us, where the slow mode left at ss_cold has decayed to about 0.01 LSB, and the run fails if that level moved over 0.02 LSB from the 16 us before. At ss_cold the two windows agreed within 0.005 LSB and the run took 466 s against 1,220 s in the last clean-clone CI.
