@@ -15,12 +15,17 @@ the qb stage. Their ratio trims the driver's rise
 minus fall delay, by about 9 ps for 0.1 um of PMOS.} 1040 260 0 0 0.2 0.2 {}
 T {Slave inverter, keeper and q at minimum.
 They are off the qb path.} 1240 260 0 0 0.2 0.2 {}
-T {qb stage for about 100 fF of driver gate. The 8 um NMOS
+T {qb stage for about 100 fF of driver gate. The 11 um NMOS
 takes qb to ground fast, because the driver's 0.6 V
 pull-up conducts only within about 0.15 V of ground.
-The 3 um PMOS is weaker, since the driver's pull-down
-turns on early in the rising edge.} 1840 260 0 0 0.2 0.2 {}
-T {Estimated wire loads} 2040 -300 0 0 0.2 0.2 {}
+The 2.8 um PMOS is weaker, since the driver's pull-down
+turns on early in the rising edge. The pair sets the
+driver's rise minus fall delay and its drift with
+temperature and supply: a wider PMOS raises the slow
+corner's skew and lowers its drift, a wider NMOS lowers
+both skew and drift less. 2.8 and 11 um keep the skew
+within 0.1 ns and its drift within 0.05 ns at once on
+the drawn cell (make driver-skew).} 1840 260 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -300 0 0 {name=p1 lab=vddd}
 C {iopin.sym} -200 -270 0 0 {name=p2 lab=vss}
 C {ipin.sym} -200 -240 0 0 {name=p3 lab=clk}
@@ -157,28 +162,13 @@ C {lab_pin.sym} 1720 10 0 1 {name=p107 lab=q}
 C {lab_pin.sym} 1680 40 0 0 {name=p108 lab=slave_b}
 C {lab_pin.sym} 1720 40 0 1 {name=p109 lab=vss}
 C {lab_pin.sym} 1720 70 0 1 {name=p110 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -140 0 0 {name=M27 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -140 0 0 {name=M27 l=0.13u w=2.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1920 -170 0 1 {name=p111 lab=vddd}
 C {lab_pin.sym} 1920 -140 0 1 {name=p112 lab=vddd}
 C {lab_pin.sym} 1920 -110 0 1 {name=p113 lab=qb}
 C {lab_pin.sym} 1880 -140 0 0 {name=p114 lab=slave}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 40 0 0 {name=M28 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 40 0 0 {name=M28 l=0.13u w=11u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 10 0 1 {name=p115 lab=qb}
 C {lab_pin.sym} 1880 40 0 0 {name=p116 lab=slave}
 C {lab_pin.sym} 1920 40 0 1 {name=p117 lab=vss}
 C {lab_pin.sym} 1920 70 0 1 {name=p118 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2060 -220 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2060 -250 0 1 {name=p119 lab=qb}
-C {lab_pin.sym} 2060 -190 0 1 {name=p120 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2160 -220 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2160 -250 0 1 {name=p121 lab=q}
-C {lab_pin.sym} 2160 -190 0 1 {name=p122 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2260 -220 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2260 -250 0 1 {name=p123 lab=clkn}
-C {lab_pin.sym} 2260 -190 0 1 {name=p124 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2360 -220 0 0 {name=C4 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2360 -250 0 1 {name=p125 lab=clkp}
-C {lab_pin.sym} 2360 -190 0 1 {name=p126 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2460 -220 0 0 {name=C5 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2460 -250 0 1 {name=p127 lab=slave}
-C {lab_pin.sym} 2460 -190 0 1 {name=p128 lab=vss}

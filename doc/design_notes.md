@@ -34,6 +34,7 @@ Each entry is a failure met while building BITRIM, with its cause and the fix.
 - **The driver's rise minus fall delay missed its budget at the ss process.** `make driver-skew` on the schematic gave 0.105 ns at ss, 0 C and 1.32 V against 0.1 ns, and a change of -0.055 ns from 27 C and 1.2 V to 70 C and 1.08 V against 0.05 ns. The pull-up has only the 0.6 V rail as gate drive, so it conducts only once qb is within about 0.15 V of ground, and its delay follows the PMOS threshold: slow at ss and cold, fast at sf and hot. The qb stage's NMOS is now 8 um, so qb reaches ground fast, the slave input is 1.65 um PMOS and 1.1 um NMOS, and the pull-up is 56 um in 8 fingers. The extracted driver then gives at most 0.0996 ns (ss, 0 C, 1.32 V) and a change of at most -0.047 ns (ss, 70 C, 1.08 V) over tt, ss, ff, sf and fs (`make driver-skew`, extracted driver, schematic flip-flop). A 2.4 um pull-down centred the skew better (0.083 ns at worst) but moved the change to -0.054 ns, so the pull-down stays 3.2 um.
 - **A first cut drew the pull-down as 8 fingers of 0.4 um.** The layout's drain and source straps cross every finger and need fingers of at least 1.1 um, which the script checks. The pull-down is two fingers of 1.6 um. On the schematic that moved the worst skew from 0.095 ns to 0.101 ns, because two wide fingers give less on-resistance than eight narrow ones of the same total width in the kit's model, and the wider pull-up above brought it back.
 - **The driver carried an estimated wire load.** The 5 fF load on the output stood in for wiring before the cell was drawn, and LVS refuses it as an element that can't be drawn. It is gone, and every bench now simulates the extracted driver.
+- **The drawn flip-flop missed the skew budget with the schematic's qb stage.** With its 3 um qb pull-up and 8 um pull-down the drawn flip-flop and driver gave 0.122 ns of skew at ss_cold against 0.1 ns (`signoff run` of bitrim_retime, bench `edges`). The drawn cell is slower than the schematic with its estimated wire loads (rise 1.03 ns against 0.89 ns at ss, 0 C, 1.08 V), and the skew moves about 0.09 ns for 1 um of pull-up at the slow corner. A 2 um pull-up centred `edges` (0.027 ns at ss_cold, -0.034 ns at ff_hot), but `make driver-skew` then gave a change of -0.064 ns from 27 C and 1.2 V to 70 C and 1.08 V at ss, against 0.05 ns. A trial of 39 sizings of the qb stage and the slave input (`signoff sim` of driver_edges at 15 corner, temperature and supply points each, on the drawn cells, run by a throw-away script) found every sizing on one line: the slow corner's drop from 27 C and 1.2 V to 70 C and 1.08 V is 0.072 ns less 0.31 times its skew at 27 C and 1.2 V, within 3.4 ps, and its rise to 0 C and 1.32 V is 0.024 to 0.048 ns, smallest where the skew is largest. A drop within 0.05 ns needs a skew of at least 0.069 ns at 27 C and 1.2 V, and the rise then takes the worst skew to about 0.1 ns. The cause is in the driver: its pull-up has the 0.6 V rail as gate drive, so its delay follows the PMOS threshold, which falls with temperature, and its pull-down's gate drive is the supply. The qb stage is now a 2.8 um pull-up and an 11 um pull-down in two fingers, which holds the skew within 0.1 ns and its drift within 0.05 ns with 2.2 ps and 0.3 ps to spare in that trial (`make driver-skew` gives the whole table). The margins are thin; only a change of the driver can widen them.
 
 ## OTA and bias
 
