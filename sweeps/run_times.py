@@ -15,15 +15,17 @@ class TimeError(RuntimeError):
 def runs(spec):
     """(bench, run, start, end, chain_us) of every run under a sign-off run's spec folder.
 
-    signoff writes a run's command line (run.log.cmd) as it starts it and its log (run.log)
-    until it ends, so their modification times bound the run. chain_us is the simulated
-    chain time that a chain deck prints, or None."""
+    signoff writes a run's command line (run.log.cmd for a deck, command.log.cmd for a
+    command) as it starts it and its log (run.log or command.log) until it ends, so their
+    modification times bound the run. chain_us is the simulated chain time that a chain deck
+    prints, or None."""
     found = []
-    for command in sorted(Path(spec).glob("*/*/run.log.cmd")):
+    commands = sorted(Path(spec).glob("*/*/run.log.cmd")) + sorted(Path(spec).glob("*/*/command.log.cmd"))
+    for command in commands:
         folder = command.parent
-        log = folder / "run.log"
+        log = command.with_suffix("")
         if not log.is_file():
-            raise TimeError(f"{folder} has no run.log")
+            raise TimeError(f"{folder} has no {log.name}")
         start, end = command.stat().st_mtime, log.stat().st_mtime
         if end < start:
             raise TimeError(f"{folder} ends before it starts")

@@ -10,19 +10,19 @@ import run_times  # noqa: E402
 T0 = 1_800_000_000
 
 
-def make_run(spec, bench, run, start, end, log="done\n"):
+def make_run(spec, bench, run, start, end, log="done\n", name="run.log"):
     folder = spec / bench / run
     folder.mkdir(parents=True)
-    (folder / "run.log.cmd").write_text("ngspice -b run.sp\n")
-    (folder / "run.log").write_text(log)
-    os.utime(folder / "run.log.cmd", (T0 + start, T0 + start))
-    os.utime(folder / "run.log", (T0 + end, T0 + end))
+    (folder / f"{name}.cmd").write_text("ngspice -b run.sp\n")
+    (folder / name).write_text(log)
+    os.utime(folder / f"{name}.cmd", (T0 + start, T0 + start))
+    os.utime(folder / name, (T0 + end, T0 + end))
 
 
 def test_known_runs(tmp_path):
     make_run(tmp_path, "step", "ss_cold", 0, 600, "chain_us = 336\n")
     make_run(tmp_path, "ripple", "tt_code_33", 10, 310, "chain_us = 128\n")
-    make_run(tmp_path, "trim", "tt_sample_1", 20, 120)
+    make_run(tmp_path, "trim", "tt_sample_1", 20, 120, name="command.log")
     lines = run_times.summary(run_times.runs(tmp_path))
     text = "\n".join(lines)
     assert "summed run time 1000 s, wall time 600 s" in text
@@ -56,4 +56,11 @@ def test_garbled_chain_time_fails(tmp_path):
 
 def test_empty_folder_fails(tmp_path):
     with pytest.raises(run_times.TimeError, match="no runs"):
+        run_times.runs(tmp_path)
+
+
+def test_missing_command_log_fails(tmp_path):
+    make_run(tmp_path, "trim", "tt", 0, 10, name="command.log")
+    (tmp_path / "trim" / "tt" / "command.log").unlink()
+    with pytest.raises(run_times.TimeError, match="no command.log"):
         run_times.runs(tmp_path)

@@ -22,6 +22,7 @@ Each entry is a failure met while building BITRIM, with its cause and the fix.
 - **A clock shift made the first slot short.** We moved the clock 15 ns earlier on a misread of the driver's delay. The driver actually follows the falling clock edge within 0.5 ns, so the first slot lost 15 ns and code 40 at tt moved 0.029 LSB between periods. The clock is back at its first falling edge at 125 ns.
 - **Transients stop on a too-small time step after a modulator event.** Chain runs stop at random with "Timestep too small, cause unrecorded", with gear or trapezoidal integration and with every tolerance, step limit (none, 20 ns, 5 ns, 1 ns) and d_cosim output delay we tried. In each of two whole sign-off runs, 11 of about 300 chain runs stopped. With the default 1 ns delays every stop came 2.5 ns to 2.8 ns after a rising clock edge, and with a 10 ns d_cosim delay the stops moved to 11 ns after the edge, so they follow the modulator's output event into the dac_bridge, where nothing analog is moving yet. The same deck stops at the same point on every run, so a stopped run is a fixed outcome of its deck and options rather than noise. We keep a 20 ns step limit, a trim reading that stops is run again with a 10 ns limit and then with trapezoidal integration (every log is kept), and a bench run that stops is listed as pending with its time. One ff_hot reading stopped at 20 ns, 16 ns and 12 ns alike and ran at 10 ns and with trapezoidal integration, both within 0.001 LSB of each other. Every chain bench also prints an error line when its transient stops short, because the measures still returned values over the part that ran.
 - **The stopped transient comes from ngspice restarting a shortened step from a failed iterate.** `make stop-repro` runs a trim reading cut from a stopped ff_hot run (mismatch sample 3, 1.32 V, 70 C) as a plain deck, and it stops at 4.94006 us on every run. Earlier attempts changed the deck (a 25 ns d_cosim delay still stopped 5 of 88 readings, a 1e13 ohm rshunt on every node left 1 stop in 175, a Newton iteration limit of 100 changed nothing, and the bias and OTA taken out ran through), and every change moved the stop rather than removing it. `make stop-trace` loads the kit's compiled models through `sweeps/osdi_trace.c`, which hands ngspice the same model descriptors and prints, without changing a value, the voltages each time point's first Newton iterate gives one device (the flip-flop's qb pull-down) and every evaluation that is not finite. It shows the whole sequence. The last point accepted is 4.940056509 us, as the master latch flips on the stream's ramp. The next step, 156 ps, does not converge: the iterates wander through the flip-flop's nodes (its slave node reaches 19 V, then -1111 V), and the last one reaches megavolts at the clock buffer (-3.1e7 V on the gate of its second NMOS), where the PSP model gives NaN, and the NaN spreads through the whole solution. ngspice then cuts the step by 8 and tries again, but the first iterate of every shorter step (19.5 ps, 2.4 ps, and on down to 2.5e-20 s) hands the devices NaN again: ngspice's OSDI interface evaluates each device at the previous Newton iterate, which after a failed step is the failed one, where its built-in models predict their voltages from the last accepted point. A solution of NaN also fails ngspice's convergence test without naming a node, hence "cause unrecorded". So the stop needs two things at once: a Newton step that diverges across the latch's flip (a rare event: the kit's compiled PSP library asks the simulator for no voltage limiting), and a simulator that then starts every retry from NaN. The second is the cause of the stop and lies in ngspice, which the project does not change; no option of the deck restores the accepted solution before a retry. The project's handling stays: a trim reading that stops is run again with a 10 ns step limit and then with trapezoidal integration, which lands its steps elsewhere (every log is kept and `retried_readings` printed), and a deck bench that stops prints an error line and no figure, so its row fails. The open cause stays in the pending list.
+- **With the flip-flop drawn, chain decks stopped more often.** In a clean clone's `.ci/run` with all five cells extracted, 2 of the 15 dc, ripple and step runs stopped on a too-small time step (step at tt at 127.065 us, ripple at tt and code 223 at 5.81511 us), and `make crossings` lost its ripple run at ss, 0 C and 1.32 V at 7.3153 us; on the schematic flip-flop about one chain run in 30 to 50 had stopped. The decks failed their rows on a stop, so that run ended SIGNOFF FAIL. The dc, ripple and step decks now repeat a stopped run from the start on a 10 ns step limit and then with trapezoidal integration, as the trim readings do, and print `retried_runs`. The stopped ripple deck, repeated by hand on a 10 ns step limit with the same netlists, stopped again at 5.81511 us on its first run and ran through on the second: 0.0169 LSB, 166 s for both.
 - **Trim readings on the schematic stop on their operating point.** `make schematic-run` (every cell on its schematic) lost 9 of its 33 trim runs: the operating point of a reading or of its ladder-drop deck failed dynamic and true gmin stepping, with a singular matrix at an internal node of one of the OTA's resistor units, and converged only by source stepping. The trim bench takes any "failed" in a log as an error, so those runs gave no figure. Every chain operating point needs gmin stepping, and on the extracted netlists it completes (no trim run of the whole sign-off run, and none of the 18 operating points of `make reading-agreement`, needed more). The cause is open: a node shunt as in the startup bench, or node sets at the settled levels, would give those nodes a DC path, but the chain's figures would then have to be run again, and the fix is listed as pending.
 - **The step bench reported 3 us to 9 us of settling.** In ngspice's control language a `>` inside `let` is output redirection, so `let outside = abs(v(out) - settled) > lsb` wrote a file named lsb and left the deviation itself in `outside`. Every comparison in the benches now uses `gt` and `lt`. The step then settles in 124 us at tt, 180 us at ss_cold and 77 us at ff_hot (`signoff sim` of step at each corner, schematic).
 - **An initial condition on the output biased the trim readings by 0.6 LSB.** The output node was held at the ladder level during the operating point, so the OTA started away from its own balance and took several microseconds to recover. A trim reading averaged from 1 us to 5 us at ss_cold read the buffer 1.4 mV low. The output now has no initial condition, so the operating point places it at the buffer's own offset (-0.03 mV in the same reading).
@@ -35,6 +36,7 @@ Each entry is a failure met while building BITRIM, with its cause and the fix.
 - **A first cut drew the pull-down as 8 fingers of 0.4 um.** The layout's drain and source straps cross every finger and need fingers of at least 1.1 um, which the script checks. The pull-down is two fingers of 1.6 um. On the schematic that moved the worst skew from 0.095 ns to 0.101 ns, because two wide fingers give less on-resistance than eight narrow ones of the same total width in the kit's model, and the wider pull-up above brought it back.
 - **The driver carried an estimated wire load.** The 5 fF load on the output stood in for wiring before the cell was drawn, and LVS refuses it as an element that can't be drawn. It is gone, and every bench now simulates the extracted driver.
 - **The drawn flip-flop missed the skew budget with the schematic's qb stage.** With its 3 um qb pull-up and 8 um pull-down the drawn flip-flop and driver gave 0.122 ns of skew at ss_cold against 0.1 ns (`signoff run` of bitrim_retime, bench `edges`). The drawn cell is slower than the schematic with its estimated wire loads (rise 1.03 ns against 0.89 ns at ss, 0 C, 1.08 V), and the skew moves about 0.09 ns for 1 um of pull-up at the slow corner. A 2 um pull-up centred `edges` (0.027 ns at ss_cold, -0.034 ns at ff_hot), but `make driver-skew` then gave a change of -0.064 ns from 27 C and 1.2 V to 70 C and 1.08 V at ss, against 0.05 ns. A trial of 39 sizings of the qb stage and the slave input (`signoff sim` of driver_edges at 15 corner, temperature and supply points each, on the drawn cells, run by a throw-away script) found every sizing on one line: the slow corner's drop from 27 C and 1.2 V to 70 C and 1.08 V is 0.072 ns less 0.31 times its skew at 27 C and 1.2 V, within 3.4 ps, and its rise to 0 C and 1.32 V is 0.024 to 0.048 ns, smallest where the skew is largest. A drop within 0.05 ns needs a skew of at least 0.069 ns at 27 C and 1.2 V, and the rise then takes the worst skew to about 0.1 ns. The cause is in the driver: its pull-up has the 0.6 V rail as gate drive, so its delay follows the PMOS threshold, which falls with temperature, and its pull-down's gate drive is the supply. The qb stage is now a 2.8 um pull-up and an 11 um pull-down in two fingers, which holds the skew within 0.1 ns and its drift within 0.05 ns with 2.2 ps and 0.3 ps to spare in that trial (`make driver-skew` gives the whole table). The margins are thin; only a change of the driver can widen them.
+- **A planted fault on the latch labels could not fail.** The flip-flop's layout labels `master`, `master_b`, `slave` and `slave_b`, so that the benches' start state names nets that exist. A patch that left out the `master` label, run as a planted fault of `signoff/bitrim_retime.toml`, was not caught: the edges bench still started `xret.master` at 0 V at every corner. signoff writes the extracted netlist with the schematic's net names, matched through LVS, so an unlabelled latch node still reaches the benches by name. The fault was dropped, since the design it guards cannot fail that way under signoff. The labels stay, for the layout's own extraction and for reading the layout, and every chain bench and the edges bench still read their latch nodes back at time zero and fail when one is missing or off its start state.
 
 ## OTA and bias
 
