@@ -14,13 +14,6 @@
 
 * The chain benches limit the time step to 20 ns.
 
-* TIME STEP
-* A charge tolerance of 50 fC, five times the default, lets the step grow sooner after each
-* flip-flop edge, where the latch nodes hold a few fC and set the step, and the 10 pF ladder
-* nodes are still held by reltol. It takes 40% fewer time points; a 4 us driver average moved
-* by at most 0.008 LSB against the default at ss_cold and ff_hot.
-.option chgtol=5e-14
-
 * SUPPLIES
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}

@@ -8,39 +8,17 @@ let period = 256 * 125n
 let first = warm
 let second = warm + period
 let stop = warm + 2 * period
-set retried_runs = 0
-set stopped_us = 0
 tran 1n $&stop 0 20n
-let reached = time[length(time) - 1]
 
 * RUN LENGTH
-* ngspice stops now and then on a time step below its minimum as the master latch flips
-* (design notes, Chain benches). The run is then repeated from the start on a 10 ns step
-* limit, and last with trapezoidal integration, which land their time points elsewhere, as
-* the trim readings are. Each stop is printed, and chain_us counts the stopped runs too.
-if reached lt stop - 1n
-  echo "stopped at $&reached s; run again on a 10 ns step limit"
-  let stopped_us = $stopped_us + reached * 1e6
-  set stopped_us = "$&stopped_us"
-  set retried_runs = 1
-  tran 1n $&stop 0 10n
-  let reached = time[length(time) - 1]
-end
-if reached lt stop - 1n
-  echo "stopped at $&reached s; run again with trapezoidal integration"
-  let stopped_us = $stopped_us + reached * 1e6
-  set stopped_us = "$&stopped_us"
-  set retried_runs = 2
-  option method=trap
-  tran 1n $&stop 0 20n
-  let reached = time[length(time) - 1]
-end
-echo "retried_runs = $retried_runs"
+* A stop on a too-small time step is not run again here: it fails the run and its row.
+echo "retried_runs = 0"
+let reached = time[length(time) - 1]
 if reached lt stop - 1n
   echo "error: the transient stopped at $&reached s"
   quit 1
 end
-let chain_us = $stopped_us + reached * 1e6
+let chain_us = reached * 1e6
 print chain_us
 
 * START STATE
