@@ -4,8 +4,8 @@ Design review
 Each finding below is a failing case worked through the plan or the built chain, with its
 severity, the fix and the test or run that now covers it. Each figure names the run that made
 it. "The whole sign-off run" is ``signoff run signoff/bitrim.toml`` of this revision, on the
-netlists extracted from the drawn driver, ladder, OTA and bias, with the flip-flop on its
-schematic. Figures named as schematic come from the netlists drawn in xschem, without layout.
+netlists extracted from all five drawn cells: flip-flop, driver, ladder, OTA and bias. Figures
+named as schematic come from the netlists drawn in xschem, without layout.
 
 Findings on the plan
 --------------------
@@ -26,7 +26,7 @@ Findings on the plan
      - Serious
      - Impedance-tapered ladder, each section about three times the resistance and a third of
        the capacitance of the one before, designed against code 129.
-     - Locked row ``ripple`` at every corner. The whole sign-off run gives 0.270 LSB at ff_hot,
+     - Locked row ``ripple`` at every corner. The whole sign-off run gives 0.273 LSB at ff_hot,
        code 129, inside the 0.3 LSB target.
    * - DR2
      - The after-trim budget summed to 1.13 to 1.16 LSB at codes 40 and 216 at ss_cold and
@@ -36,8 +36,8 @@ Findings on the plan
      - Edge asymmetry of at most 0.1 ns, changing by at most 0.05 ns from 27 C and 1.2 V to any
        end. OTA gain, offset drift and gate current are budgeted, and the new sum is 0.92 LSB.
      - ``make driver-skew`` over 0, 27 and 70 C and 1.08, 1.2 and 1.32 V at tt, ss, ff, sf and
-       fs, on the extracted driver: at most 0.0996 ns (ss, 0 C, 1.32 V) and a change of at most
-       -0.047 ns (ss, 70 C, 1.08 V), after the repair of DR12. Locked rows ``function`` and
+       fs, on the extracted flip-flop and driver: at most 0.0979 ns (ss, 0 C, 1.32 V) and a
+       change of at most -0.0497 ns (ss, 70 C, 1.08 V), after the repairs of DR12 and DR23. Locked rows ``function`` and
        ``trim_error`` cover the effect on the output.
    * - DR3
      - Settled-start benches at ss_cold that hold reset for 8 clocks read -0.28 to -0.95 LSB of
@@ -74,17 +74,17 @@ Findings on the plan
      - Lesser
      - Tail 0.2 uA and second stage 1.3 uA, with a nulling resistor of about nine times 1/gm
        of the second stage.
-     - Locked row ``phase_margin`` at every corner and input level: at least 77.5 degrees
-       (ff_hot, 525 mV) in the whole sign-off run, on the folded OTA of DR9. The planted fault
-       ``nulling_bypassed`` shorts the nulling resistor and is caught by that row (43.2 degrees
+     - Locked row ``phase_margin`` at every corner and input level: at least 75.8 degrees
+       (ff_hot, 300 mV) in the whole sign-off run, on the folded OTA of DR9. The planted fault
+       ``nulling_bypassed`` shorts the nulling resistor and is caught by that row (37.8 degrees
        at ff_hot, 300 mV).
    * - DR6
      - Driver and flip-flop power were understated, since the 30 um to 40 um pull-up is about
        100 fF of gate.
      - Lesser
      - Budget table updated.
-     - dc bench at tt, code 128, in the whole sign-off run: 2.47 uW analog and 0.99 uW for the
-       flip-flop.
+     - dc bench at tt, code 128, in the whole sign-off run: 2.47 uW analog and 1.22 uW for the
+       flip-flop, extracted.
    * - DR7
      - OTA gate current of 5 pA to 16 pA at ff and 70 C through about 24 MOhm of ladder is 0.03
        to 0.11 LSB, and the trim does not remove its drift.
@@ -119,8 +119,8 @@ Findings on the chain
        The bench gives no start time unless its operating point held the zero-current state.
        The circuit was not changed.
      - Project row ``start_time`` (at most 0.3 us): at most 0.071 us (ss_cold, 0 C) in the whole
-       sign-off run. ``startup_open`` is caught by that row at every corner, at 1.41 us to
-       256 us.
+       sign-off run. ``startup_open`` is caught by that row at every corner, at 1.81 us to
+       344 us.
    * - DR9
      - ``ota_loop`` at 75 mV gave 30.4 dB at ff_hot, 47 dB at tt and 54 dB at ss_cold, against
        the plan's 70 dB.
@@ -129,11 +129,11 @@ Findings on the chain
        self-cascode PMOS load, followed by a PMOS common-source stage, so the first stage's
        output sits near vdda at every input level. This replaces the plan's two-stage Miller
        OTA with an NMOS second stage.
-     - Project row ``ota_gain`` (at least 60 dB at 75, 300 and 525 mV): at least 74.5 dB
-       (ff_hot, 75 mV) in the whole sign-off run, with PSRR of at least 87.8 dB from the same
-       ``ota_loop`` runs (ff_hot, 75 mV). ``make crossings``: at least 73.8 dB
-       (ff at 70 C and 1.08 V, 75 mV), phase margin at least 79.1 degrees and PSRR at least
-       83.1 dB there.
+     - Project row ``ota_gain`` (at least 60 dB at 75, 300 and 525 mV): at least 73.2 dB
+       (ff_hot, 75 mV) in the whole sign-off run, with PSRR of at least 88.0 dB from the same
+       ``ota_loop`` runs (ff_hot, 75 mV). ``make crossings``: at least 72.4 dB
+       (ff at 70 C and 1.08 V, 75 mV), phase margin at least 76.5 degrees (ff at 70 C and
+       1.08 V, 300 mV) and PSRR at least 83.0 dB (ff MOS with wcs passives, 75 mV).
    * - DR10
      - A trim reading left out the OTA's input current times the ladder's series resistance
        (about 0.06 LSB at ff_hot, 75 mV), and its agreement with the dc bench had been shown at
@@ -143,11 +143,12 @@ Findings on the chain
        operating point of the whole macro with its ladder input held at the reading's level, at
        the reading's corner, supply and temperature; the trim log prints the drop as
        ``input_drop_lsb``.
-     - ``make reading-agreement`` (recorded in the doc folder), on the extracted cells: the
-       reading and the dc bench differ by at most 0.0072 LSB (ss_cold, code 128) over codes 40,
-       41, 128, 129, 216 and 217 at ss_cold and ff_hot, against 0.05 LSB, with the buffer read
-       from its operating point and the reading over its shortened window. The drop is
-       -0.0008 LSB to -0.0213 LSB there. With the buffer read from the transient, the same run
+     - ``make reading-agreement`` (recorded in the doc folder), on all five extracted cells:
+       the reading and the dc bench differ by at most 0.0044 LSB (ss_cold, code 40) over codes
+       40, 41, 128, 129, 216 and 217 at ss_cold and ff_hot, against 0.05 LSB, with the buffer
+       read from its operating point and the reading over its shortened window. The drop is
+       -0.0008 LSB to -0.0209 LSB there. Before the flip-flop was drawn the same run gave at
+       most 0.0072 LSB (ss_cold, code 128). With the buffer read from the transient, the same run
        had differed by up to 0.018 LSB (ff_hot, code 40), and with a fixed 32-period window by
        0.065 LSB (ss_cold, code 217).
    * - DR11
@@ -162,7 +163,8 @@ Findings on the chain
        benches). The project does not change ngspice. Trim readings that stop are run again on
        another step limit and every trim log prints ``retried_readings``; every deck bench
        prints ``retried_runs = 0``, and a deck bench that stops prints an error line and no
-       figure, so its row fails.
+       figure, so its row fails. A charge tolerance above the default makes stops frequent
+       (DR25).
      - ``make stop-trace``: the last accepted point is 4.940056509 us; the 156 ps step after it
        ends with -3.1e7 V at the clock buffer's NMOS gate and NaN at every node, and the first
        iterate of each of the ten shorter retries is NaN. Listed as open in the pending list,
@@ -171,24 +173,26 @@ Findings on the chain
      - The driver's rise minus fall delay was 0.105 ns at ss, 0 C and 1.32 V (budget 0.1 ns)
        and changed by -0.055 ns from 27 C and 1.2 V to 70 C and 1.08 V (budget 0.05 ns).
      - Serious
-     - The flip-flop's qb stage pulls qb down through an 8 um NMOS, and the pull-up is 56 um in
-       8 fingers against a 3.2 um pull-down. The layout places the pull-up and pull-down as
+     - The flip-flop's qb stage pulls qb down through an 8 um NMOS (11 um since the flip-flop
+       was drawn, DR23), and the pull-up is 56 um in 8 fingers against a 3.2 um pull-down. The layout places the pull-up and pull-down as
        mirror images about one middle line, with their first contact columns at the same
        distance from it.
-     - ``make driver-skew`` on the extracted driver (flip-flop on its schematic) at tt, ss, ff,
-       sf and fs: at most 0.0996 ns (ss, 0 C, 1.32 V) and a change of at most -0.047 ns (ss,
-       70 C, 1.08 V).
+     - ``make driver-skew`` on the extracted driver with the flip-flop on its schematic, at tt,
+       ss, ff, sf and fs: at most 0.0996 ns (ss, 0 C, 1.32 V) and a change of at most -0.047 ns
+       (ss, 70 C, 1.08 V). With both drawn, see DR23.
    * - DR13
      - The crossings had never been simulated: ss at 0 C and 1.32 V, ff at 70 C and 1.08 V, ss
        MOS with bcs passives and ff MOS with wcs passives, and sf and fs for the driver and the
        flip-flop.
      - Serious
      - Each block's shortest bench runs once at each crossing, outside CI.
-     - ``make crossings`` on the extracted cells, recorded in the doc folder. Every point ran
-       and met its row: driver skew from -0.052 ns (ff, 70 C, 1.08 V) to 0.0996 ns (ss, 0 C,
-       1.32 V); OTA gain at least 73.8 dB and phase margin at least 79.1 degrees; the bias and
-       OTA start at every crossing at 0 C and 70 C, within 0.072 us from zero current; ripple at
-       code 129 at most 0.269 LSB (ff, 70 C, 1.08 V). The first run found the startup bench's
+     - ``make crossings`` on all five drawn cells, recorded in the doc folder: driver skew from
+       -0.0529 ns (ff, 70 C, 1.08 V) to 0.0978 ns (ss, 0 C, 1.32 V); OTA gain at least 72.4 dB
+       and phase margin at least 76.5 degrees; the bias and OTA start at every crossing at 0 C
+       and 70 C, within 0.072 us from zero current; ripple at code 129 at most 0.273 LSB (ff,
+       70 C, 1.08 V). Every point ran and met its row. A run of the same sweep with the chain
+       decks at a 50 fC charge tolerance had lost its ripple point at ss, 0 C and 1.32 V to a
+       time step too small (DR11, DR25). The first run found the startup bench's
        zero-current hold lost at ss, 0 C and 1.32 V; the bench was mended (design notes) and
        the run repeated.
 
@@ -213,4 +217,93 @@ Later cases
        worst supply and temperature end, and the project row ``trim_drift`` holds its 3-sigma
        spread within 0.5 LSB, the room that quantization leaves.
      - Project row ``trim_drift``, 10 samples at tt, ss_cold and ff_hot. ``signoff sim`` of
-       trim with 10 samples gives at most 0.18 LSB at 3 sigma (ss_cold).
+       trim with 10 samples gave at most 0.18 LSB at 3 sigma (ss_cold, flip-flop on its
+       schematic); the whole sign-off run gives at most 0.138 LSB (ss_cold).
+
+Findings on the drawn flip-flop, the simulation cost and the trim routine
+-------------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 24 34
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and the recorded figure
+   * - DR17
+     - The chain's simulation cost set the CI time: a clean clone's CI took 2280 s, and the runs
+       of the chain's spec group added up to about 14,100 s at about 3 s of CPU a chain
+       microsecond, so that group could not end within 29 minutes on 8 cores, and on 2 cores it
+       would need about two hours.
+     - Serious
+     - The OTA's and bias's parallel fingers that buy no matching are single devices (80 to 26
+       OTA transistors, 138 to 80 in the chain); the step run ends at 336 us with a check of its
+       final level; the locked file puts the step's row first. A charge tolerance of 50 fC cut
+       the time points by 40% but made transients stop (DR25), so the decks keep the default.
+       ``make run-times`` records each run's start, end and duration from signoff's logs.
+     - Two clean-clone ``.ci/run`` with an empty HOME and all five cells drawn: 1428 s and
+       1262 s on 8 cores, within 30 minutes, with the same figures. In the first,
+       ``make run-times`` (recorded in the doc folder) gives the spec group's runs a summed
+       8,620 s against 9,000 s, a wall time of 1238 s, a longest run of 574 s (step, ff_hot)
+       against 15 minutes, and 1.74 s of run time a simulated chain microsecond; in the second
+       the runs add up to 7,629 s, and the longest is 517 s. ``tests/test_run_times.py`` checks the table on known
+       times, in both orders for the longest run, and fails on a missing or garbled log.
+   * - DR18
+     - The trim routine read a second ``rail`` line that differed from the first with the last
+       one (a 0.6 V part then took a trim of 12), and took a reading at a code above 255 or a
+       trim outside -16 to +15; one message repeated its "line N:" prefix.
+     - Serious
+     - Every keyword and every reading at most once, each field once, checked against its
+       range, and each refusal names its line once. A second ``rail`` line is refused even when
+       it repeats the first.
+     - ``tests/test_trim.py`` runs each case file under ``tests/cases/`` through the routine and
+       through its command, and checks the line named and the reason: a second rail, a
+       repeated rail, a code above and below range, a trim above and below range, a repeated
+       reading, a repeated field, a fractional code and trim, a code with an underscore, an
+       unknown keyword, a missing, extra, bare, empty or spaced field, a garbled line, a NaN,
+       infinite or overflowing reading, a zero, negative, infinite or missing rail, a file of
+       comments only, an empty, missing or binary file. Every one is refused (unit tests of
+       this revision, run in CI).
+   * - DR22
+     - Drawing the flip-flop would drop the benches' start state: Magic renames the latch
+       nets, and ngspice answers an ``.ic`` on a missing node with a warning and ignores it.
+     - Lesser
+     - The layout labels ``master``, ``master_b``, ``slave`` and ``slave_b``. The dc, ripple,
+       step and edges decks read the four latch nodes back at time zero and print an error and
+       no figure when one is missing or off its start state, and the trim readings fail on
+       ngspice's warning. signoff writes the extracted netlist with the schematic's net names,
+       matched through LVS, so a planted fault that left out the ``master`` label was not
+       caught and was dropped (design notes, Driver and flip-flop).
+     - Every chain bench's log in the whole sign-off run: the 15 dc, ripple and step runs and
+       the 270 trim readings of the first clean-clone run above, on the extracted flip-flop,
+       hold no error on the start state and no ngspice warning on an ``.ic`` node, and none of
+       them stopped. ``tests/test_readings.py`` feeds the reading parser ngspice's warning and
+       expects a failure.
+   * - DR23
+     - The qb wire was in neither layout, and the driver's skew at ss, 0 C and 1.32 V was
+       0.0996 ns against 0.1 ns.
+     - Lesser
+     - The flip-flop is drawn with its qb route to the driver's side in its own cell, and the
+       qb stage resized for the drawn cells (2.8 um pull-up, 11 um pull-down; design notes,
+       Driver and flip-flop). The locked row ``edge_skew`` of ``signoff/bitrim_retime.toml``
+       holds the skew through the drawn flip-flop and driver within 0.1 ns at every corner.
+     - ``signoff run signoff/bitrim_retime.toml`` (SIGNOFF PASS): -0.0053 ns at tt, 0.080 ns at
+       ss_cold, -0.025 ns at ff_hot. ``make driver-skew`` on both drawn cells: at most
+       0.0979 ns (ss, 0 C, 1.32 V) and a change of at most -0.0497 ns (ss, 70 C, 1.08 V).
+       ``make crossings`` on both drawn cells: skew from -0.0529 ns (ff, 70 C, 1.08 V) to
+       0.0978 ns (ss, 0 C, 1.32 V).
+   * - DR25
+     - Fewer time points at the flip-flop's edges could move the readings while edge times
+       stay, since a reading averages the whole edge.
+     - Lesser
+     - The charge tolerance was judged by the readings, not by edge times. 50 fC moved a 4 us
+       driver average by at most 0.0075 LSB and passed ``make reading-agreement`` (at most
+       0.0069 LSB, ff_hot, code 129, both cells drawn), but it stopped 6 of the 269 trim
+       readings and 2 of the 15 chain decks of a clean-clone CI run on a too-small time step,
+       and the same readings at the default stopped none (design notes, Chain benches). The
+       decks are back at the default, so no time point was given up at the edges.
+     - ``make reading-agreement`` at the default tolerance, all five cells drawn: at most
+       0.0044 LSB (ss_cold, code 40), against 0.05 LSB. The 269 trim readings of a clean-clone
+       run, repeated at the default, stopped none, against 6 at 50 fC.

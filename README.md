@@ -12,27 +12,27 @@ clk 8 MHz ─────────┴─────────────�
 
 ## Results
 
-Two whole runs give the figures below. **Extracted** is `signoff run signoff/bitrim.toml` in a clean clone's `.ci/run` of this revision: the driver, ladder, OTA and bias are simulated from the netlists that signoff extracts from their drawn layouts, and the flip-flop from its schematic. **Schematic** is `make schematic-run`, the same benches and limits with every cell on its xschem schematic (recorded in `doc/schematic_run.txt`), made before the trim readings took the buffer from an operating point; that change touches only the trim rows, which have no schematic value. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, slow resistors and capacitors) and ff_hot (1.32 V, 70 C, fast resistors and capacitors).
+Two whole runs give the figures below. **Extracted** is `signoff run signoff/bitrim.toml` in a clean clone's `.ci/run` of this revision: all five analog cells (flip-flop, driver, ladder, OTA and bias) are simulated from the netlists that signoff extracts from their drawn layouts. **Schematic** is `make schematic-run`, the same benches and limits with every cell on its xschem schematic (recorded in `doc/schematic_run.txt`), made before the trim readings took the buffer from an operating point; that change touches only the trim rows, which have no schematic value. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, slow resistors and capacitors) and ff_hot (1.32 V, 70 C, fast resistors and capacitors).
 
 | Row | Limit | Schematic | Extracted | Where (extracted) |
 |---|---|---|---|---|
-| Output error at codes 40, 128 and 216, untrimmed | within 1 LSB at tt | 0.035 LSB | 0.020 LSB | tt, code 40 |
-| Worst error at codes 40, 128 and 216 after trim | within 1 LSB | no value [1] | -0.061 LSB | ss_cold |
-| Error at code 128 after trim, 1.08 V and 1.32 V at 0 C and 70 C, 10 mismatch samples | within 1 LSB | no value [1] | -0.547 LSB | ss_cold, sample 7 |
-| Change of trimmed code 128 to the worst end, 3 sigma over mismatch (project row) | within 0.5 LSB | no value [1] | 0.118 LSB | ss_cold |
-| Error at code 128 before trim, 3 sigma (reported) | none | no value [1] | -3.16 LSB | tt |
-| Ripple peak to peak at codes 33, 129 and 223 | at most 0.5 LSB | 0.282 LSB | 0.270 LSB | ff_hot, code 129 |
+| Output error at codes 40, 128 and 216, untrimmed | within 1 LSB at tt | 0.035 LSB | 0.022 LSB | tt, code 128 |
+| Worst error at codes 40, 128 and 216 after trim | within 1 LSB | no value [1] | -0.074 LSB | ss_cold |
+| Error at code 128 after trim, 1.08 V and 1.32 V at 0 C and 70 C, 10 mismatch samples | within 1 LSB | no value [1] | 0.575 LSB | tt, sample 1 |
+| Change of trimmed code 128 to the worst end, 3 sigma over mismatch (project row) | within 0.5 LSB | no value [1] | 0.138 LSB | ss_cold |
+| Error at code 128 before trim, 3 sigma (reported) | none | no value [1] | -1.76 LSB | tt |
+| Ripple peak to peak at codes 33, 129 and 223 | at most 0.5 LSB | 0.282 LSB | 0.273 LSB | ff_hot, code 129 |
 | Settling from code 32 to code 224 within 1 LSB | at most 300 us | 177 us | 179 us | ss_cold |
-| OTA phase margin with 20 pF at 75, 300 and 525 mV | at least 55 deg | 80.4 deg | 77.5 deg | ff_hot, 525 mV |
-| OTA DC loop gain at 75, 300 and 525 mV (project row) | at least 60 dB | 73.9 dB | 74.5 dB | ff_hot, 75 mV |
+| OTA phase margin with 20 pF at 75, 300 and 525 mV | at least 55 deg | 80.4 deg | 75.8 deg | ff_hot, 300 mV |
+| OTA DC loop gain at 75, 300 and 525 mV (project row) | at least 60 dB | 73.9 dB | 73.2 dB | ff_hot, 75 mV |
 | Bias start from zero current with the supply up, 0 C and 70 C (project row) | at most 0.3 us | 0.08 us [2] | 0.071 us | ss_cold, 0 C |
 | Bias and OTA start, from zero current with the supply up and on a 1 ms ramp from zero, 0 C and 70 C | starts | starts | starts | every corner |
 | Analog power (bias, OTA, driver, ladder) at code 128 | at most 6 uW (stretch 4 uW) | 2.44 uW | 2.47 uW | tt |
-| Retiming flip-flop power at code 128 (reported) | none | 1.01 uW | 0.99 uW | tt |
-| INL after trim over codes 32 to 224, model | within 1 LSB (stretch 0.5 LSB) | no value [3] | 0.064 LSB | ff_hot, code 128 |
-| Model against transistors at codes 40, 96, 128, 160 and 216 | within 0.5 LSB | no value [3] | 0.0067 LSB | ff_hot, code 96 |
-| Worst ripple over codes 32 to 224, model (project row) | at most 0.5 LSB | no value [3] | 0.359 LSB | ff_hot, code 85 |
-| Ripple on transistors at the model's worst code (project row) | at most 0.5 LSB | no value [3] | 0.360 LSB | ff_hot, code 85 |
+| Retiming flip-flop power at code 128 (reported) | none | 1.01 uW | 1.22 uW | tt |
+| INL after trim over codes 32 to 224, model | within 1 LSB (stretch 0.5 LSB) | no value [3] | 0.088 LSB | ss_cold, code 128 |
+| Model against transistors at codes 40, 96, 128, 160 and 216 | within 0.5 LSB | no value [3] | 0.013 LSB | ss_cold, code 128 |
+| Worst ripple over codes 32 to 224, model (project row) | at most 0.5 LSB | no value [3] | 0.361 LSB | ff_hot, code 171 |
+| Ripple on transistors at the model's worst code (project row) | at most 0.5 LSB | no value [3] | 0.361 LSB | ff_hot, code 171 |
 | Modulator testbench mismatches against the model's streams, and unknown outputs after reset | 0 and 0 | no value [3] | 0 and 0 | Icarus |
 | Modulator setup and hold slack, slow and fast corners with 5% derate | at least 0 ns | no value [3] | 96.8 and 0.131 ns | routed netlist |
 | Modulator routing and DRC violations | 0 | no value [3] | 0 | routed layout |
@@ -41,7 +41,7 @@ Two whole runs give the figures below. **Extracted** is `signoff run signoff/bit
 [2] The schematic run used the startup deck before its 1 TOhm node shunt and its check of the zero-current hold were added; see the design notes.
 [3] The schematic run was made before the model, logic and flow benches were built. The logic and flow rows hold no analog cell, so their figures in the extracted column come from the RTL and the routed modulator of the same run.
 
-The extracted run ends SIGNOFF PASS. It gives the OTA a PSRR of at least 87.8 dB (ff_hot, 75 mV, from `ota_loop`) and catches all four planted faults of `signoff/bitrim.toml`: `nulling_bypassed` at 43.2 degrees of phase margin, `startup_open` at 1.41 us to 256 us of start time, `trim_sign_not_extended` (the trim's sign bit not extended in the modulator) at 1105 stream mismatches, and `ladder_unit_half_length` (the ladder's rhigh unit entered and drawn at half its length) at 1.149 LSB of model ripple (ff_hot). The datasheet, `doc/datasheet.md`, gives every figure over the corners with its curves.
+The extracted run ends SIGNOFF PASS. It gives the OTA a PSRR of at least 88.0 dB (ff_hot, 75 mV, from `ota_loop`) and catches all four planted faults of `signoff/bitrim.toml`: `nulling_bypassed` at 37.8 degrees of phase margin, `startup_open` at 1.81 us to 344 us of start time, `trim_sign_not_extended` (the trim's sign bit not extended in the modulator) at 1105 stream mismatches, and `ladder_unit_half_length` (the ladder's rhigh unit entered and drawn at half its length) at 1.162 LSB of model ripple (ff_hot). The datasheet, `doc/datasheet.md`, gives every figure over the corners with its curves.
 
 ### Drawn cells
 
@@ -49,27 +49,28 @@ Each drawn cell is one Magic Tcl script under `layout/`, signed off in a configu
 
 | Cell | Matching | Area | Configuration and its row |
 |---|---|---|---|
+| bitrim_retime | qb stage's pull-up and pull-down in one column, clock buffer between master and slave, keepers beside the stages whose nodes they hold, qb routed to the driver's side in the cell, latch nodes labelled | 369 um2 | `bitrim_retime` (with the driver): rise minus fall delay through the drawn flip-flop and driver into the first ladder section within 0.1 ns at every corner, worst 0.080 ns (ss_cold) |
 | bitrim_driver | pull-up and pull-down mirrored about one middle line | 104 um2 | `bitrim_driver`: average level into the ladder at codes 40, 128 and 216 within 1 LSB, worst -0.325 LSB (ff_hot, code 128); planted layout fault `driver_outer_source_open` caught by LVS |
 | bitrim_ladder | 58 rhigh units of 91.73 um, 14 cap_cmim units | 15,493 um2 | `bitrim_ladder`: ripple through the drawn driver at most 0.5 LSB, 0.290 LSB (ff_hot, code 129) |
-| bitrim_ota | common-centroid input pair and mirror units with dummies | 7,324 um2 | `bitrim_ota` (with the bias): phase margin at least 55 deg, 77.5 deg (ff_hot, 525 mV) |
+| bitrim_ota | common-centroid input pair and mirror units with dummies; devices that buy no matching as single fingers | 7,414 um2 | `bitrim_ota` (with the bias): phase margin at least 55 deg, 75.8 deg (ff_hot, 300 mV) |
 | bitrim_bias | common-centroid 1:8 pair with dummies | 1,623 um2 | in `bitrim_ota` |
 
-![driver](doc/bitrim_driver.png) ![ladder](doc/bitrim_ladder.png) ![OTA](doc/bitrim_ota.png) ![bias](doc/bitrim_bias.png)
+![flip-flop](doc/bitrim_retime.png) ![driver](doc/bitrim_driver.png) ![ladder](doc/bitrim_ladder.png) ![OTA](doc/bitrim_ota.png) ![bias](doc/bitrim_bias.png)
 
-`layout/rules.py` measures two of the kit's rules on every drawn GDS in CI: the distance from every N+ area outside a well to a substrate tie (LU.b, 20 um), and the space beside wide Metal1 to TopMetal2 lines; it finds no violation in the four cells.
+`layout/rules.py` measures two of the kit's rules on every drawn GDS in CI: the distance from every N+ area outside a well to a substrate tie (LU.b, 20 um), and the space beside wide Metal1 to TopMetal2 lines; it finds no violation in the five cells.
 
 ### Recorded runs outside CI
 
 | Command | What it records | Result |
 |---|---|---|
-| `make driver-skew` | driver rise minus fall delay over tt, ss, ff, sf and fs, 0, 27 and 70 C, 1.08 to 1.32 V, extracted driver (`doc/driver_skew.txt`) | at most 0.0996 ns (budget 0.1 ns); change at most -0.047 ns (budget 0.05 ns) |
-| `make crossings` | each block's shortest bench at the crossings, extracted cells (`doc/crossings.txt`) | every point ran and met its row: skew 0.0996 ns to -0.052 ns, OTA gain at least 73.8 dB and phase margin at least 79.1 deg, start within 0.072 us, ripple at most 0.269 LSB |
-| `make reading-agreement` | trim readings against the dc bench at codes 40, 41, 128, 129, 216 and 217, ss_cold and ff_hot, extracted cells (`doc/reading_agreement.txt`) | differ by at most 0.0072 LSB (limit 0.05 LSB) |
+| `make driver-skew` | driver rise minus fall delay over tt, ss, ff, sf and fs, 0, 27 and 70 C, 1.08 to 1.32 V, extracted flip-flop and driver (`doc/driver_skew.txt`) | at most 0.0979 ns (budget 0.1 ns); change at most -0.0497 ns (budget 0.05 ns) |
+| `make crossings` | each block's shortest bench at the crossings, all five cells extracted (`doc/crossings.txt`) | every point ran and met its row: skew 0.0978 ns to -0.0529 ns, OTA gain at least 72.4 dB and phase margin at least 76.5 deg, start within 0.072 us, ripple at most 0.273 LSB |
+| `make reading-agreement` | trim readings against the dc bench at codes 40, 41, 128, 129, 216 and 217, ss_cold and ff_hot, all five cells extracted (`doc/reading_agreement.txt`) | differ by at most 0.0044 LSB (limit 0.05 LSB) |
 | `make schematic-run` | the chain's whole run on schematics (`doc/schematic_run.txt`) | the schematic column above |
 | `make stop-repro` | a chain reading that stops on a too-small time step | stops at 4.94006 us |
 | `make stop-trace` | the same reading with the kit's models loaded through a tracing wrapper (`sweeps/osdi_trace.c`) | the 156 ps step after 4.940056509 us diverges to NaN across the master latch's flip, and every shorter retry starts from that NaN; the cause lies in ngspice |
 
-What is still open is listed in `signoff/pending`, which CI prints: the CI time, the stopped transients' cause in ngspice, and the schematic run's trim operating points.
+What is still open is listed in `signoff/pending`, which CI prints: the stopped transients' cause in ngspice, and the schematic run's trim operating points.
 
 ### Model, logic and flow
 
@@ -83,6 +84,8 @@ The main job runs the whole chain at the typical corner at one code and prints t
 
     make run CODE=128
 
+A code that is not a whole number from 0 to 255 is refused before anything is built.
+
 The tests run the unit tests and then the sign-off of every configuration in `signoff/`:
 
     make test
@@ -91,9 +94,24 @@ Both build what they need from source (xschem netlists of the leaf cells and the
 
 The project needs ngspice with d_cosim and OSDI, Verilator, xschem, Icarus Verilog, Magic, KLayout, OpenROAD-flow-scripts with Yosys and OpenROAD under `$FLOW_HOME` (default `/opt/orfs/flow`), the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), Python 3 with pytest, numpy, scipy and matplotlib, and `signoff`, the sign-off command installed on this machine. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-The whole `.ci/run` on a clean clone with an empty HOME took 35 minutes (2100 s) on 8 cores, and 36 minutes (2157 s) on a second run of the same revision with the same figures, over the 30 minutes that CI aims at, and it stands in `signoff/pending`; the spec group of `signoff run signoff/bitrim.toml` took 1916 s of that. The run before the model, logic and flow benches were added took 29 minutes (1740 s). The chain transients make up almost all of it: the ripple runs, the trim runs, the step runs, the dc runs and the model's ripple runs on transistors, each some 20 to 65 CPU minutes. The main job's dc run alone takes about 6 minutes.
+Two clean-clone `.ci/run` of this revision with an empty HOME, on 8 cores and with all five cells drawn, took 1428 s (24 minutes) and 1262 s (21 minutes), within the 30 minutes that CI aims at. In the first, the spec group of `signoff run signoff/bitrim.toml` ran for 1238 s from its first run's start to its last run's end, and its runs add up to 8,620 s against a budget of 9,000 s (about 72 minutes on 2 cores); in the second they add up to 7,629 s. The longest run was the step at ff_hot, 574 s, against 15 minutes, and a simulated microsecond of the chain took 1.74 s of run time over the 15 dc, ripple and step runs (2,544 us). `make run-times` reads these from signoff's logs into `doc/run_times.txt`, which holds every run's start, end and duration in that run; each bench's share:
 
-`python3 doc/plots.py RUN` draws the datasheet's curves from a sign-off run's spec folder (the figures in `doc/` come from `build/signoff/bitrim/spec` of the clean clone's run). `make layout` draws the four cells into `build/gds/` (Magic, then `layout/rhigh_layers.py`, which adds the layers that Magic leaves out of rhigh), `make rules` measures them, and `make plots` redraws the pictures in `doc/`.
+| Bench | Runs | Summed | Longest |
+|---|---|---|---|
+| trim | 33 | 3,137 s | 158 s |
+| ripple | 9 | 2,045 s | 326 s |
+| step | 3 | 1,553 s | 574 s |
+| dc | 3 | 833 s | 346 s |
+| model_ripple | 3 | 778 s | 278 s |
+| model | 3 | 157 s | 58 s |
+| flow | 1 | 94 s | 94 s |
+| startup | 6 | 13 s | 2 s |
+| ota_loop | 9 | 9 s | 1 s |
+| logic | 1 | 1 s | 1 s |
+
+Two clean-clone runs before these, with the flip-flop drawn, took 975 s and 1010 s and ended SIGNOFF FAIL: the chain decks then used a 50 fC charge tolerance, and two of their runs stopped on a too-small time step (design notes, Chain benches). Before the OTA's and bias's fingers were merged and the flip-flop drawn, clean-clone runs took 2100 s to 2280 s, with a spec group of about 14,100 s summed. The main job's dc run alone takes about 6 minutes (346 s at code 128 in the run above).
+
+`python3 doc/plots.py RUN` draws the datasheet's curves from a sign-off run's spec folder (the figures in `doc/` come from `build/signoff/bitrim/spec` of the first of the two clean-clone runs above). `make layout` draws the five cells into `build/gds/` (Magic, then `layout/rhigh_layers.py`, which adds the layers that Magic leaves out of rhigh), `make rules` measures them, and `make plots` redraws the pictures in `doc/`.
 
 ## Files
 
@@ -121,4 +139,4 @@ reading code=128 trim=0 volts=0.300913
 reading code=128 trim=8 volts=0.319665
 ```
 
-Each line is a keyword and `name=value` fields, and `#` starts a comment. It fails with a clear message on a step off by more than 0.1 LSB per count, a reversed sign, a trim word outside -16 to +15, a missing reading, a reading given twice, or any line it cannot parse (naming the line). The trim bench uses the same routine on ngspice readings, and then verifies the trimmed part at codes 40, 128 and 216 at the corner's own supply and temperature and at code 128 at 1.08 V and 1.32 V, 0 C and 70 C.
+Each line is a keyword and `name=value` fields, and `#` starts a comment. The file holds exactly one `rail` line and at most one reading for each code and trim, each field given once. A code must be a whole number from 0 to 255, a trim one from -16 to +15, and volts a finite decimal number, above zero for the rail. A file that breaks any of these is refused with the line named once, and so is an unknown keyword or field, a missing field or reading, and an empty file. A second `rail` line is refused even when it repeats the first, because it means that two tester runs were joined. The routine also fails on a step off by more than 0.1 LSB per count, a reversed sign or a trim word outside -16 to +15. `tests/cases/` holds a file for each refusal. The trim bench uses the same routine on ngspice readings, and then verifies the trimmed part at codes 40, 128 and 216 at the corner's own supply and temperature and at code 128 at 1.08 V and 1.32 V, 0 C and 70 C.

@@ -42,33 +42,34 @@ The trim word is found once, at code 128, 27 C and 1.2 V, from two readings: one
 
 ## Electrical characteristics
 
-Every figure comes from one `signoff run signoff/bitrim.toml` in a clean clone's `.ci/run` of this revision (SIGNOFF PASS, 2100 s on 8 cores). Transistor figures simulate the driver, ladder, OTA and bias from the netlists extracted from their drawn layouts and the flip-flop from its schematic; model figures come from `bitrim/model.py` fed by block benches of the same extracted cells at the same corner. Min and max are over tt, ss_cold and ff_hot, and typ is tt.
+Every figure comes from one `signoff run signoff/bitrim.toml` in a clean clone's `.ci/run` of this revision (SIGNOFF PASS; the whole `.ci/run` took 1428 s on 8 cores). Transistor figures simulate all five analog cells (flip-flop, driver, ladder, OTA and bias) from the netlists extracted from their drawn layouts; model figures come from `bitrim/model.py` fed by block benches of the same extracted cells at the same corner. Min and max are over tt, ss_cold and ff_hot, and typ is tt.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Output error, untrimmed | codes 40, 128, 216, tt | 0.011 | | 0.020 | LSB | extracted |
-| Output error after trim | codes 40, 128, 216 at each corner's own supply and temperature | -0.061 | 0.022 | 0.059 | LSB | extracted |
-| Error at code 128 after trim | 1.08 V and 1.32 V at 0 C and 70 C, 10 mismatch samples a corner | -0.547 | | 0.506 | LSB | extracted |
-| Change of trimmed code 128 to the worst supply and temperature end | 3 sigma over 10 mismatch samples | | | 0.118 | LSB | extracted |
-| Error at code 128 before trim | 3 sigma over 10 mismatch samples | -3.24 | | 3.14 | LSB | extracted |
-| INL after trim | codes 32 to 224 | | 0.019 | 0.064 | LSB | model |
-| Model against transistors | codes 40, 96, 128, 160, 216 | | 0.005 | 0.007 | LSB | model and extracted |
-| Ripple, peak to peak | codes 33, 129, 223 | 0.005 | 0.068 | 0.270 | LSB | extracted |
-| Ripple, peak to peak, worst code | codes 32 to 224 (worst code 171 at tt and ss_cold, 85 at ff_hot) | 0.057 | 0.144 | 0.359 | LSB | model |
-| Ripple at the model's worst code | same codes, on transistors | 0.056 | 0.145 | 0.360 | LSB | extracted |
+| Output error, untrimmed | codes 40, 128, 216, tt | 0.011 | | 0.022 | LSB | extracted |
+| Output error after trim | codes 40, 128, 216 at each corner's own supply and temperature | -0.074 | 0.022 | 0.069 | LSB | extracted |
+| Error at code 128 after trim | 1.08 V and 1.32 V at 0 C and 70 C, 10 mismatch samples a corner | -0.515 | | 0.575 | LSB | extracted |
+| Change of trimmed code 128 to the worst supply and temperature end | 3 sigma over 10 mismatch samples | | | 0.138 | LSB | extracted |
+| Error at code 128 before trim | 3 sigma over 10 mismatch samples | -1.84 | | 1.54 | LSB | extracted |
+| INL after trim | codes 32 to 224 | | 0.020 | 0.088 | LSB | model |
+| Model against transistors | codes 40, 96, 128, 160, 216 | | 0.009 | 0.013 | LSB | model and extracted |
+| Ripple, peak to peak | codes 33, 129, 223 | 0.005 | 0.068 | 0.273 | LSB | extracted |
+| Ripple, peak to peak, worst code | codes 32 to 224 (worst code 171 at every corner) | 0.056 | 0.144 | 0.361 | LSB | model |
+| Ripple at the model's worst code | same codes, on transistors | 0.055 | 0.145 | 0.361 | LSB | extracted |
 | Settling to 1 LSB | code 32 to code 224 | 77 | 124 | 179 | us | extracted |
-| Output noise, estimate | settled at code 128, 1 Hz to the ladder's -3 dB frequency (4.7 kHz to 11 kHz) | 62.0 | 65.4 | 70.9 | uV rms | extracted, .noise |
+| Output noise, estimate | settled at code 128, 1 Hz to the ladder's -3 dB frequency (4.7 kHz to 11 kHz) | 62.1 | 65.5 | 71.0 | uV rms | extracted, .noise |
 | Share of that noise power from rhigh resistors | same | 0.36 | 0.38 | 0.39 | | extracted, .noise |
-| OTA DC loop gain | 75, 300, 525 mV | 74.5 | | 100.4 | dB | extracted |
-| OTA phase margin | 20 pF, 75, 300, 525 mV | 77.5 | | 91.3 | deg | extracted |
-| OTA PSRR | DC, 75, 300, 525 mV | 87.8 | | | dB | extracted |
+| OTA DC loop gain | 75, 300, 525 mV | 73.2 | | 100.7 | dB | extracted |
+| OTA phase margin | 20 pF, 75, 300, 525 mV | 75.8 | | 95.6 | deg | extracted |
+| OTA PSRR | DC, 75, 300, 525 mV | 88.0 | | | dB | extracted |
 | Bias start time from zero current | supply up, 0 C and 70 C | 0.010 | | 0.071 | us | extracted |
 | Analog power (bias, OTA, driver, ladder) | code 128, tt | | 2.47 | | uW | extracted |
-| Retiming flip-flop power | code 128, tt | | 0.99 | | uW | schematic |
+| Retiming flip-flop power | code 128, tt | | 1.22 | | uW | extracted |
 | Modulator power | 8 MHz, typical, from the flow's report | | 12.5 | | uW | routed netlist |
 | Modulator setup slack | slow corner, 5% derate | 96.8 | | | ns | routed netlist |
 | Modulator hold slack | fast corner, 5% derate | 0.131 | | | ns | routed netlist |
 | Routing and DRC violations of the modulator | routed layout | | | 0 | | routed layout |
+| Rise minus fall delay through the drawn flip-flop and driver into the first ladder section | tt, ss_cold, ff_hot (`signoff run` of bitrim_retime) | -0.025 | -0.005 | 0.080 | ns | extracted |
 
 The output noise is an estimate, because ngspice has no periodic noise analysis: it is the `.noise` output of the ladder and buffer at the settled level, with the driver as a resistor of its mean on-resistance, integrated up to the ladder's corner. The rhigh units of the ladder give over a third of it. The modulator's DRC count leaves out the kit's global density rules, which judge a whole chip after fill, and the flow's own LVS step does not compare anything on this platform, so it is not counted.
 
@@ -76,7 +77,9 @@ The output noise is an estimate, because ngspice has no periodic noise analysis:
 
 ![Transfer and INL after trim](transfer_inl.png)
 
-![Ripple against code and the worst code's spectrum](ripple.png)
+![Ripple against code](ripple.png)
+
+![Output spectrum at the worst code, one line a harmonic of the stream](spectrum.png)
 
 ![Step at ss_cold](step.png)
 
@@ -84,7 +87,7 @@ The output noise is an estimate, because ngspice has no periodic noise analysis:
 
 `doc/plots.py` draws these from the run folders of the same run. The drawn cells are shown below, from `layout/plot.py`.
 
-![driver](bitrim_driver.png) ![ladder](bitrim_ladder.png) ![OTA](bitrim_ota.png) ![bias](bitrim_bias.png)
+![flip-flop](bitrim_retime.png) ![driver](bitrim_driver.png) ![ladder](bitrim_ladder.png) ![OTA](bitrim_ota.png) ![bias](bitrim_bias.png)
 
 ## Model
 
