@@ -12,34 +12,33 @@ clk 8 MHz ─────────┴─────────────�
 
 ## Results
 
-Two whole runs give the figures below. **Extracted** is `signoff run signoff/bitrim.toml` in a clean clone's `.ci/run` of this revision: all five analog cells (flip-flop, driver, ladder, OTA and bias) are simulated from the netlists that signoff extracts from their drawn layouts. **Schematic** is `make schematic-run`, the same benches and limits with every cell on its xschem schematic (recorded in `doc/schematic_run.txt`), made before the trim readings took the buffer from an operating point; that change touches only the trim rows, which have no schematic value. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, slow resistors and capacitors) and ff_hot (1.32 V, 70 C, fast resistors and capacitors).
+Two whole runs give the figures below. **Extracted** is `signoff run signoff/bitrim.toml` in a clean clone's `.ci/run` of this revision: all five analog cells (flip-flop, driver, ladder, OTA and bias) are simulated from the netlists that signoff extracts from their drawn layouts. **Schematic** is `make schematic-run` of the same revision, the same benches and limits with every cell on its xschem schematic (recorded in `doc/schematic_run.txt`); it ends SIGNOFF FAIL only because its trim rows have no value [1]. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, slow resistors and capacitors) and ff_hot (1.32 V, 70 C, fast resistors and capacitors).
 
 | Row | Limit | Schematic | Extracted | Where (extracted) |
 |---|---|---|---|---|
-| Output error at codes 40, 128 and 216, untrimmed | within 1 LSB at tt | 0.035 LSB | 0.022 LSB | tt, code 128 |
+| Output error at codes 40, 128 and 216, untrimmed | within 1 LSB at tt | 0.073 LSB | 0.022 LSB | tt, code 128 |
 | Worst error at codes 40, 128 and 216 after trim | within 1 LSB | no value [1] | -0.074 LSB | ss_cold |
 | Error at code 128 after trim, 1.08 V and 1.32 V at 0 C and 70 C, 10 mismatch samples | within 1 LSB | no value [1] | 0.575 LSB | tt, sample 1 |
 | Change of trimmed code 128 to the worst end, 3 sigma over mismatch (project row) | within 0.5 LSB | no value [1] | 0.138 LSB | ss_cold |
 | Error at code 128 before trim, 3 sigma (reported) | none | no value [1] | -1.76 LSB | tt |
-| Ripple peak to peak at codes 33, 129 and 223 | at most 0.5 LSB | 0.282 LSB | 0.273 LSB | ff_hot, code 129 |
+| Ripple peak to peak at codes 33, 129 and 223 | at most 0.5 LSB | 0.286 LSB | 0.273 LSB | ff_hot, code 129 |
 | Settling from code 32 to code 224 within 1 LSB | at most 300 us | 177 us | 179 us | ss_cold |
-| OTA phase margin with 20 pF at 75, 300 and 525 mV | at least 55 deg | 80.4 deg | 75.8 deg | ff_hot, 300 mV |
-| OTA DC loop gain at 75, 300 and 525 mV (project row) | at least 60 dB | 73.9 dB | 73.2 dB | ff_hot, 75 mV |
-| Bias start from zero current with the supply up, 0 C and 70 C (project row) | at most 0.3 us | 0.08 us [2] | 0.071 us | ss_cold, 0 C |
+| OTA phase margin with 20 pF at 75, 300 and 525 mV | at least 55 deg | 77.4 deg | 75.8 deg | ff_hot, 300 mV |
+| OTA DC loop gain at 75, 300 and 525 mV (project row) | at least 60 dB | 72.6 dB | 73.2 dB | ff_hot, 75 mV |
+| Bias start from zero current with the supply up, 0 C and 70 C (project row) | at most 0.3 us | 0.040 us | 0.071 us | ss_cold, 0 C |
 | Bias and OTA start, from zero current with the supply up and on a 1 ms ramp from zero, 0 C and 70 C | starts | starts | starts | every corner |
-| Analog power (bias, OTA, driver, ladder) at code 128 | at most 6 uW (stretch 4 uW) | 2.44 uW | 2.47 uW | tt |
-| Retiming flip-flop power at code 128 (reported) | none | 1.01 uW | 1.22 uW | tt |
-| INL after trim over codes 32 to 224, model | within 1 LSB (stretch 0.5 LSB) | no value [3] | 0.088 LSB | ss_cold, code 128 |
-| Model against transistors at codes 40, 96, 128, 160 and 216 | within 0.5 LSB | no value [3] | 0.013 LSB | ss_cold, code 128 |
-| Worst ripple over codes 32 to 224, model (project row) | at most 0.5 LSB | no value [3] | 0.361 LSB | ff_hot, code 171 |
-| Ripple on transistors at the model's worst code (project row) | at most 0.5 LSB | no value [3] | 0.361 LSB | ff_hot, code 171 |
-| Modulator testbench mismatches against the model's streams, and unknown outputs after reset | 0 and 0 | no value [3] | 0 and 0 | Icarus |
-| Modulator setup and hold slack, slow and fast corners with 5% derate | at least 0 ns | no value [3] | 96.8 and 0.131 ns | routed netlist |
-| Modulator routing and DRC violations | 0 | no value [3] | 0 | routed layout |
+| Analog power (bias, OTA, driver, ladder) at code 128 | at most 6 uW (stretch 4 uW) | 2.43 uW | 2.47 uW | tt |
+| Retiming flip-flop power at code 128 (reported) | none | 0.96 uW | 1.22 uW | tt |
+| INL after trim over codes 32 to 224, model | within 1 LSB (stretch 0.5 LSB) | 0.105 LSB | 0.088 LSB | ss_cold, code 128 |
+| Model against transistors at codes 40, 96, 128, 160 and 216 | within 0.5 LSB | 0.020 LSB | 0.013 LSB | ss_cold, code 128 |
+| Worst ripple over codes 32 to 224, model (project row) | at most 0.5 LSB | 0.371 LSB | 0.361 LSB | ff_hot, code 171 |
+| Ripple on transistors at the model's worst code (project row) | at most 0.5 LSB | 0.371 LSB | 0.361 LSB | ff_hot, code 171 |
+| Modulator testbench mismatches against the model's streams, and unknown outputs after reset | 0 and 0 | 0 and 0 [2] | 0 and 0 | Icarus |
+| Modulator setup and hold slack, slow and fast corners with 5% derate | at least 0 ns | 96.8 and 0.131 ns [2] | 96.8 and 0.131 ns | routed netlist |
+| Modulator routing and DRC violations | 0 | 0 [2] | 0 | routed layout |
 
-[1] On the schematic netlists 9 of the 33 trim runs stopped, each on an operating point that ngspice reached only by source stepping after gmin stepping failed (at an internal node of the OTA's resistor units), which the trim bench treats as an error. The extracted runs reach every operating point by gmin stepping. This is listed in `signoff/pending`.
-[2] The schematic run used the startup deck before its 1 TOhm node shunt and its check of the zero-current hold were added; see the design notes.
-[3] The schematic run was made before the model, logic and flow benches were built. The logic and flow rows hold no analog cell, so their figures in the extracted column come from the RTL and the routed modulator of the same run.
+[1] On the schematic netlists 12 of the 33 trim runs stopped, each on an operating point that ngspice reached only by source stepping after gmin stepping failed (at an internal node of the OTA's resistor units), which the trim bench treats as an error. The extracted runs reach every operating point by gmin stepping. This is listed in `signoff/pending`.
+[2] The logic and flow rows hold no analog cell, so both columns come from the same RTL and routed modulator.
 
 The extracted run ends SIGNOFF PASS. It gives the OTA a PSRR of at least 88.0 dB (ff_hot, 75 mV, from `ota_loop`) and catches all four planted faults of `signoff/bitrim.toml`: `nulling_bypassed` at 37.8 degrees of phase margin, `startup_open` at 1.81 us to 344 us of start time, `trim_sign_not_extended` (the trim's sign bit not extended in the modulator) at 1105 stream mismatches, and `ladder_unit_half_length` (the ladder's rhigh unit entered and drawn at half its length) at 1.162 LSB of model ripple (ff_hot). The datasheet, `doc/datasheet.md`, gives every figure over the corners with its curves.
 
