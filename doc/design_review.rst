@@ -248,7 +248,8 @@ Findings on the drawn flip-flop, the simulation cost and the trim routine
        ``make run-times`` (recorded in the doc folder) gives the spec group's runs a summed
        8,620 s against 9,000 s, a wall time of 1238 s, a longest run of 574 s (step, ff_hot)
        against 15 minutes, and 1.74 s of run time a simulated chain microsecond; in the second
-       the runs add up to 7,629 s, and the longest is 517 s. ``tests/test_run_times.py`` checks the table on known
+       the runs add up to 7,629 s, and the longest is 517 s. A third run, after the records
+       were written, took 1402 s with the same figures. ``tests/test_run_times.py`` checks the table on known
        times, in both orders for the longest run, and fails on a missing or garbled log.
    * - DR18
      - The trim routine read a second ``rail`` line that differed from the first with the last

@@ -23,7 +23,7 @@ Each entry is a failure met while building BITRIM, with its cause and the fix.
 - **Transients stop on a too-small time step after a modulator event.** Chain runs stop at random with "Timestep too small, cause unrecorded", with gear or trapezoidal integration and with every tolerance, step limit (none, 20 ns, 5 ns, 1 ns) and d_cosim output delay we tried. In each of two whole sign-off runs, 11 of about 300 chain runs stopped. With the default 1 ns delays every stop came 2.5 ns to 2.8 ns after a rising clock edge, and with a 10 ns d_cosim delay the stops moved to 11 ns after the edge, so they follow the modulator's output event into the dac_bridge, where nothing analog is moving yet. The same deck stops at the same point on every run, so a stopped run is a fixed outcome of its deck and options rather than noise. We keep a 20 ns step limit, a trim reading that stops is run again with a 10 ns limit and then with trapezoidal integration (every log is kept), and a bench run that stops is listed as pending with its time. One ff_hot reading stopped at 20 ns, 16 ns and 12 ns alike and ran at 10 ns and with trapezoidal integration, both within 0.001 LSB of each other. Every chain bench also prints an error line when its transient stops short, because the measures still returned values over the part that ran.
 - **The stopped transient comes from ngspice restarting a shortened step from a failed iterate.** `make stop-repro` runs a trim reading cut from a stopped ff_hot run (mismatch sample 3, 1.32 V, 70 C) as a plain deck, and it stops at 4.94006 us on every run. Earlier attempts changed the deck (a 25 ns d_cosim delay still stopped 5 of 88 readings, a 1e13 ohm rshunt on every node left 1 stop in 175, a Newton iteration limit of 100 changed nothing, and the bias and OTA taken out ran through), and every change moved the stop rather than removing it. `make stop-trace` loads the kit's compiled models through `sweeps/osdi_trace.c`, which hands ngspice the same model descriptors and prints, without changing a value, the voltages each time point's first Newton iterate gives one device (the flip-flop's qb pull-down) and every evaluation that is not finite. It shows the whole sequence. The last point accepted is 4.940056509 us, as the master latch flips on the stream's ramp. The next step, 156 ps, does not converge: the iterates wander through the flip-flop's nodes (its slave node reaches 19 V, then -1111 V), and the last one reaches megavolts at the clock buffer (-3.1e7 V on the gate of its second NMOS), where the PSP model gives NaN, and the NaN spreads through the whole solution. ngspice then cuts the step by 8 and tries again, but the first iterate of every shorter step (19.5 ps, 2.4 ps, and on down to 2.5e-20 s) hands the devices NaN again: ngspice's OSDI interface evaluates each device at the previous Newton iterate, which after a failed step is the failed one, where its built-in models predict their voltages from the last accepted point. A solution of NaN also fails ngspice's convergence test without naming a node, hence "cause unrecorded". So the stop needs two things at once: a Newton step that diverges across the latch's flip (a rare event: the kit's compiled PSP library asks the simulator for no voltage limiting), and a simulator that then starts every retry from NaN. The second is the cause of the stop and lies in ngspice, which the project does not change; no option of the deck restores the accepted solution before a retry. The project's handling stays: a trim reading that stops is run again with a 10 ns step limit and then with trapezoidal integration, which lands its steps elsewhere (every log is kept and `retried_readings` printed), and a deck bench that stops prints an error line and no figure, so its row fails. The open cause stays in the pending list.
 - **The 50 fC charge tolerance made chain transients stop.** In a clean clone's `.ci/run` with all five cells extracted and the chain decks at 50 fC, 2 of the 15 dc, ripple and step runs stopped on a too-small time step (step at tt at 127.065 us, ripple at tt and code 223 at 5.81511 us), and so did 6 of the 269 trim readings and `make crossings`'s ripple run at ss, 0 C and 1.32 V (7.3153 us). The CI run ended SIGNOFF FAIL. The decks were first made to run a stopped transient again on a 10 ns step limit, as the trim readings do, and the stopped ripple run then ran through (0.0169 LSB), but signoff counts a run whose log holds a stop as giving no value, so the next clean-clone run failed on the same two rows, and that change was taken out. The same 269 readings run again at the default 10 fC, with the same netlists and everything else alike, stopped none; the 6 that had stopped stopped again at the same times when run again at 50 fC. A larger tolerance lets the step across a latch flip grow, and a Newton step that diverges there is what stops the run (DR11). The chain decks are back at the default charge tolerance, which takes about 1.7 times the time points of 50 fC.
-- **Trim readings on the schematic stop on their operating point.** `make schematic-run` (every cell on its schematic) lost 9 of its 33 trim runs: the operating point of a reading or of its ladder-drop deck failed dynamic and true gmin stepping, with a singular matrix at an internal node of one of the OTA's resistor units, and converged only by source stepping. The trim bench takes any "failed" in a log as an error, so those runs gave no figure. Every chain operating point needs gmin stepping, and on the extracted netlists it completes (no trim run of the whole sign-off run, and none of the 18 operating points of `make reading-agreement`, needed more). The cause is open: a node shunt as in the startup bench, or node sets at the settled levels, would give those nodes a DC path, but the chain's figures would then have to be run again, and the fix is listed as pending.
+- **Trim readings on the schematic stop on their operating point.** `make schematic-run` (every cell on its schematic) lost 9 of its 33 trim runs, and 12 of 33 in its run after the OTA's fingers were merged and the qb stage resized: the operating point of a reading or of its ladder-drop deck failed dynamic and true gmin stepping, with a singular matrix at an internal node of one of the OTA's resistor units, and converged only by source stepping. The trim bench takes any "failed" in a log as an error, so those runs gave no figure. Every chain operating point needs gmin stepping, and on the extracted netlists it completes (no trim run of the whole sign-off run, and none of the 18 operating points of `make reading-agreement`, needed more). The cause is open: a node shunt as in the startup bench, or node sets at the settled levels, would give those nodes a DC path, but the chain's figures would then have to be run again, and the fix is listed as pending.
 - **The step bench reported 3 us to 9 us of settling.** In ngspice's control language a `>` inside `let` is output redirection, so `let outside = abs(v(out) - settled) > lsb` wrote a file named lsb and left the deviation itself in `outside`. Every comparison in the benches now uses `gt` and `lt`. The step then settles in 124 us at tt, 180 us at ss_cold and 77 us at ff_hot (`signoff sim` of step at each corner, schematic).
 - **An initial condition on the output biased the trim readings by 0.6 LSB.** The output node was held at the ladder level during the operating point, so the OTA started away from its own balance and took several microseconds to recover. A trim reading averaged from 1 us to 5 us at ss_cold read the buffer 1.4 mV low. The output now has no initial condition, so the operating point places it at the buffer's own offset (-0.03 mV in the same reading).
 - **The trim reading could not average a differential voltage.** `meas avg v(out,xdut.lad)` is refused by ngspice's measure, so the reading now averages the two nodes apart.
