@@ -23,7 +23,7 @@ turns on early in the rising edge. The pair sets the
 driver's rise minus fall delay and its drift with
 temperature and supply: a wider PMOS raises the slow
 corner's skew and lowers its drift, a wider NMOS lowers
-both skew and drift less. 2.8 and 11 um keep the skew
+the skew and raises the drift. 2.8 and 11 um keep the skew
 within 0.1 ns and its drift within 0.05 ns at once on
 the drawn cell (make driver-skew).} 1840 260 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -300 0 0 {name=p1 lab=vddd}
