@@ -1,12 +1,17 @@
 import math
 import re
 import sys
+from typing import NamedTuple
 
 CODES = 256
 TRIM_MIN, TRIM_MAX = -16, 15
 TRIM_CODE = 128
 PROBE_TRIM = 8
 STEP_TOLERANCE = 0.1  # LSB per trim count
+VREFL_MAX = 0.3
+# The tester reads vrefl rather than setting it exactly, so a file is taken within 1 mV of the
+# target's vrefl. At 1 mV a full trim word moves by about 0.05 LSB of a 0.3 V window.
+VREFL_TOLERANCE = 0.001
 
 
 class TrimError(ValueError):
@@ -17,18 +22,23 @@ class TrimError(ValueError):
 # A tester writes one statement a line, and '#' starts a comment that runs to the end of its line:
 #
 #     rail volts=0.6
-#     reading code=128 trim=0 volts=0.307969
-#     reading code=128 trim=8 volts=0.326719
+#     vrefl volts=0.3
+#     reading code=128 trim=0 volts=0.453984
+#     reading code=128 trim=8 volts=0.463359
 #
-# The rail line gives the rail as read, and each reading line the output at one code and trim
-# word. Fields are name=value with no spaces, in any order, and each one is given exactly once.
-# A code is a whole number from 0 to 255, a trim one from -16 to +15, and volts a finite decimal
-# number, above zero for the rail. There is exactly one rail line, and at most one reading for each
-# code and trim. A second rail line is refused even when it repeats the first, because two rail
-# lines mean that two tester runs were joined, and the file does not say which readings belong
-# to which run. Every refusal names the line it was made on, and a missing rail or reading is
-# reported at the file's last line.
-FIELDS = {"rail": {"volts"}, "reading": {"code", "trim", "volts"}}
+# The rail line gives the rail as read, the vrefl line the bottom of the span as read, and each
+# reading line the output at one code and trim word. Fields are name=value with no spaces, in any
+# order, and each one is given exactly once. A code is a whole number from 0 to 255, a trim one
+# from -16 to +15, and volts a finite decimal number, above zero for the rail. vrefl lies from
+# 0 V to 0.3 V, widened at both ends by the 1 mV that the target may differ by, and below the
+# rail. There is exactly one rail line, at most one vrefl line, and at most one reading for each
+# code and trim. A file without a vrefl line was read at vrefl 0. A second rail or vrefl line is
+# refused even when it repeats the first, because two such lines mean that two tester runs were
+# joined, and the file does not say which readings belong to which run. A file is trimmed for one
+# target vrefl, and a file read at another vrefl is refused, because a trim word counts LSB of
+# the window it was found in. Every refusal names the line it was made on, and a missing rail or
+# reading, or a missing vrefl line where the target is not 0, is reported at the file's last line.
+FIELDS = {"rail": {"volts"}, "vrefl": {"volts"}, "reading": {"code", "trim", "volts"}}
 
 # Python's int() and float() also take digit separators, and float() takes nan and inf, none of
 # which a tester writes, so numbers are matched before they are converted.
@@ -40,9 +50,17 @@ class _Refused(Exception):
     pass
 
 
+class Readings(NamedTuple):
+    rail: float
+    vrefl: float
+    vrefl_line: int | None  # None when the file has no vrefl line
+    volts: dict  # {(code, trim): volts}
+
+
 def parse(text):
-    """Rail voltage and a {(code, trim): volts} table from the readings text."""
+    """Rail, vrefl and the readings table from the readings text."""
     rail, rail_line = None, None
+    vrefl, vrefl_line = 0.0, None
     readings, reading_lines = {}, {}
     for number, raw in enumerate(text.split("\n"), 1):
         line = raw.split("#", 1)[0].strip()
@@ -57,6 +75,13 @@ def parse(text):
                 if rail <= 0:
                     raise _Refused(f"rail {values['volts']} V is not above zero")
                 rail_line = number
+            elif kind == "vrefl":
+                if vrefl_line is not None:
+                    raise _Refused(f"a second vrefl line, after the one on line {vrefl_line}")
+                vrefl = _decimal(values["volts"])
+                if not -VREFL_TOLERANCE <= vrefl <= VREFL_MAX + VREFL_TOLERANCE:
+                    raise _Refused(f"vrefl {values['volts']} V is outside 0 to {VREFL_MAX} V")
+                vrefl_line = number
             else:
                 key = (_whole(values["code"], "code", 0, CODES - 1),
                        _whole(values["trim"], "trim", TRIM_MIN, TRIM_MAX))
@@ -68,7 +93,12 @@ def parse(text):
             raise TrimError(f"line {number}: {refusal}") from None
     if rail is None:
         raise TrimError(f"line {last_line(text)}: the file ends without a rail line")
-    return rail, readings
+
+    # The rail may come after the vrefl line, so the window is checked once both are read.
+    if vrefl >= rail:
+        raise TrimError(f"line {vrefl_line}: vrefl {vrefl:g} V is not below the rail {rail:g} V "
+                        f"on line {rail_line}")
+    return Readings(rail, vrefl, vrefl_line, readings)
 
 
 def last_line(text):
@@ -113,45 +143,77 @@ def _decimal(word):
     return value
 
 
-def error_lsb(volts, code, rail):
-    return (volts - rail * code / CODES) / (rail / CODES)
+def error_lsb(volts, code, rail, vrefl=0.0):
+    """Error against the code's ideal level, in LSB of the window from vrefl to the rail."""
+    lsb = (rail - vrefl) / CODES
+    return (volts - vrefl - lsb * code) / lsb
 
 
-def trim_word(text):
-    """Trim word that brings code 128 nearest its ideal level."""
-    rail, readings = parse(text)
+def trim_word(text, vrefl=0.0):
+    """Trim word that brings code 128 nearest its ideal level, for a part used at vrefl."""
+    if not 0 <= vrefl <= VREFL_MAX:
+        raise TrimError(f"the target's vrefl {vrefl:g} V is outside 0 to {VREFL_MAX} V")
+    found = parse(text)
+    if abs(found.vrefl - vrefl) > VREFL_TOLERANCE:
+        if found.vrefl_line is None:
+            raise TrimError(f"line {last_line(text)}: the file ends without a vrefl line, so it was read "
+                            f"at vrefl 0 V, not at the target's {vrefl:g} V")
+        raise TrimError(f"line {found.vrefl_line}: vrefl {found.vrefl:g} V is more than "
+                        f"{VREFL_TOLERANCE * 1000:g} mV from the target's {vrefl:g} V")
     try:
-        base = readings[(TRIM_CODE, 0)]
-        probe = readings[(TRIM_CODE, PROBE_TRIM)]
+        base = found.volts[(TRIM_CODE, 0)]
+        probe = found.volts[(TRIM_CODE, PROBE_TRIM)]
     except KeyError as missing:
         code, trim = missing.args[0]
         end = last_line(text)
         raise TrimError(f"line {end}: the file ends without a reading at code {code} trim {trim}") from None
 
-    step = (probe - base) / (rail / CODES) / PROBE_TRIM
+    lsb = (found.rail - found.vrefl) / CODES
+    step = (probe - base) / lsb / PROBE_TRIM
     if step < 0:
         raise TrimError(f"trim moves the output the wrong way ({step:.3f} LSB a count)")
     if abs(step - 1) > STEP_TOLERANCE:
         raise TrimError(f"trim step is {step:.3f} LSB a count, not 1")
 
-    word = round(-error_lsb(base, TRIM_CODE, rail) / step)
+    word = round(-error_lsb(base, TRIM_CODE, found.rail, found.vrefl) / step)
     if not TRIM_MIN <= word <= TRIM_MAX:
         raise TrimError(f"trim {word} is outside {TRIM_MIN}..{TRIM_MAX}")
     return word
 
 
+USAGE = "usage: python3 -m bitrim.trim [--vrefl VOLTS] READINGS"
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1:
-        print("usage: python3 -m bitrim.trim READINGS", file=sys.stderr)
+    command = _command(argv)
+    if command is None:
+        print(USAGE, file=sys.stderr)
         return 2
+    path, vrefl = command
     try:
-        with open(argv[0], "rb") as handle:
-            print(trim_word(text(handle.read())))
+        with open(path, "rb") as handle:
+            print(trim_word(text(handle.read()), vrefl))
     except (OSError, TrimError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+def _command(argv):
+    """The readings path and the target vrefl, or None when the arguments cannot be read."""
+    words = list(argv)
+    vrefl = 0.0
+    if "--vrefl" in words:
+        at = words.index("--vrefl")
+        value = words[at + 1:at + 2]
+        del words[at:at + 2]
+        if not value or not DECIMAL.fullmatch(value[0]):
+            return None
+        vrefl = float(value[0])
+    if len(words) != 1 or words[0].startswith("--"):
+        return None
+    return words[0], vrefl
 
 
 def text(data):

@@ -139,9 +139,9 @@ def test_refusal_follows_its_line():
 
 
 def test_every_case_file_is_tested():
-    named = {name for name, _, _ in REFUSED} | {
+    named = {name for name, _, _ in REFUSED} | {name for name, _, _, _ in WINDOW_REFUSED} | {
         "trim_not_text.txt", "trim_normal.txt", "trim_negative.txt", "trim_doubled_step.txt",
-        "trim_flipped_sign.txt"}
+        "trim_flipped_sign.txt", "trim_vrefl_zero.txt"}
     assert {path.name for path in CASES.glob("trim_*.txt")} == named
 
 
@@ -164,3 +164,119 @@ def test_range_ends_are_taken():
 def test_command_prints_word(capsys):
     assert trim.main([str(CASES / "trim_normal.txt")]) == 0
     assert capsys.readouterr().out.strip() == "-3"
+
+
+# SECOND REFERENCE RAIL
+# A 0.3 V window below a 0.6 V rail has an LSB of 1.171875 mV and puts code 128 at 0.45 V.
+
+WINDOW_LSB = 0.3 / 256
+
+
+def test_window_part():
+    assert trim.trim_word(read("trim_vrefl_normal.txt"), 0.3) == -3
+
+
+def test_error_in_window_lsb():
+    assert trim.error_lsb(0.45 + 2 * WINDOW_LSB, 128, 0.6, 0.3) == pytest.approx(2.0)
+    assert trim.error_lsb(0.3 - WINDOW_LSB, 0, 0.6, 0.3) == pytest.approx(-1.0)
+    assert trim.error_lsb(0.6 - 3 * WINDOW_LSB, 253, 0.6, vrefl=0.3) == pytest.approx(0.0)
+
+
+def test_stated_zero_reads_as_none():
+    assert trim.trim_word(read("trim_vrefl_zero.txt")) == -3
+    assert trim.trim_word(read("trim_vrefl_zero.txt"), 0.0) == -3
+
+
+def test_parse_hands_back_the_window():
+    found = trim.parse(read("trim_vrefl_normal.txt"))
+    assert (found.rail, found.vrefl, found.vrefl_line) == (0.6, 0.3, 3)
+    assert found.volts == {(128, 0): 0.453984, (128, 8): 0.463359}
+    assert trim.parse(read("trim_normal.txt")).vrefl_line is None
+
+
+# The readings are judged in the window they were read in: at 0.2992 V code 128 reads 3.73 LSB
+# high, not the 3.40 LSB it would against the target's window.
+@pytest.mark.parametrize("stated, target, word", [("0.3008", 0.3, -3), ("0.2992", 0.3, -4), ("0.3", 0.2995, -3)])
+def test_vrefl_read_near_the_target(stated, target, word):
+    text = read("trim_vrefl_normal.txt").replace("vrefl volts=0.3", f"vrefl volts={stated}")
+    assert trim.trim_word(text, target) == word
+
+
+def test_vrefl_read_just_below_zero():
+    text = read("trim_normal.txt") + "vrefl volts=-0.0004\n"
+    assert trim.trim_word(text) == -3
+
+
+def test_vrefl_past_the_tolerance():
+    with pytest.raises(trim.TrimError, match=r"^line 3: vrefl 0.3 V is more than 1 mV from the target's 0.2985 V$"):
+        trim.trim_word(read("trim_vrefl_normal.txt"), 0.2985)
+
+
+@pytest.mark.parametrize("target", [-0.01, 0.35, float("nan")])
+def test_target_outside_range(target):
+    with pytest.raises(trim.TrimError, match="target's vrefl"):
+        trim.trim_word(read("trim_vrefl_normal.txt"), target)
+
+
+# Each file, the target's vrefl, the line its refusal must name, and a word of the reason.
+WINDOW_REFUSED = [
+    ("trim_vrefl_doubled_step.txt", 0.3, None, "step is 2.000"),
+    ("trim_vrefl_halved_step.txt", 0.3, None, "step is 0.500"),
+    ("trim_vrefl_flipped_sign.txt", 0.3, None, "wrong way (-1.000"),
+    ("trim_vrefl_missing.txt", 0.3, 4, "without a vrefl line"),
+    ("trim_vrefl_repeated.txt", 0.3, 5, "a second vrefl line, after the one on line 3"),
+    ("trim_vrefl_second.txt", 0.3, 6, "a second vrefl line, after the one on line 3"),
+    ("trim_vrefl_garbled.txt", 0.3, 3, "volts '0.3x' is not a decimal number"),
+    ("trim_vrefl_nan.txt", 0.3, 4, "volts 'nan' is not a decimal number"),
+    ("trim_vrefl_overflow.txt", 0.3, 3, "not finite"),
+    ("trim_vrefl_above_range.txt", 0.3, 3, "vrefl 0.35 V is outside 0 to 0.3 V"),
+    ("trim_vrefl_below_range.txt", 0.3, 5, "vrefl -0.05 V is outside 0 to 0.3 V"),
+    ("trim_vrefl_above_rail.txt", 0.3, 2, "not below the rail 0.25 V on line 5"),
+    ("trim_vrefl_zero.txt", 0.3, 3, "vrefl 0 V is more than 1 mV from the target's 0.3 V"),
+    ("trim_vrefl_normal.txt", 0.0, 3, "vrefl 0.3 V is more than 1 mV from the target's 0 V"),
+]
+
+
+def refused_as(message, line, reason):
+    named = named_once(message, line) if line else re.search(r"line \d+", message) is None
+    return named and reason in message
+
+
+@pytest.mark.parametrize("name, target, line, reason", WINDOW_REFUSED)
+def test_window_refused_file(name, target, line, reason):
+    with pytest.raises(trim.TrimError) as refusal:
+        trim.trim_word(read(name), target)
+    assert refused_as(str(refusal.value), line, reason), str(refusal.value)
+
+
+@pytest.mark.parametrize("name, target, line, reason", WINDOW_REFUSED)
+def test_command_refuses_window_file(name, target, line, reason, capsys):
+    assert trim.main(["--vrefl", str(target), str(CASES / name)]) == 1
+    message = capsys.readouterr().err.strip()
+    assert message.startswith("trim: ")
+    assert refused_as(message.removeprefix("trim: "), line, reason), message
+
+
+@pytest.mark.parametrize("arguments", [
+    ["--vrefl", "0.3", "trim_vrefl_normal.txt"],
+    ["trim_vrefl_normal.txt", "--vrefl", "0.3"],
+])
+def test_command_prints_window_word(arguments, capsys):
+    arguments = [str(CASES / word) if word.endswith(".txt") else word for word in arguments]
+    assert trim.main(arguments) == 0
+    assert capsys.readouterr().out.strip() == "-3"
+
+
+@pytest.mark.parametrize("arguments", [
+    [],
+    ["--vrefl"],
+    ["--vrefl", "0.3"],
+    ["--vrefl", "0.3x", "readings.txt"],
+    ["--vrefl", "nan", "readings.txt"],
+    ["--vrefl=0.3", "readings.txt"],
+    ["--vrefl", "0.3", "--vrefl", "0.3", "readings.txt"],
+    ["readings.txt", "more.txt"],
+])
+def test_command_usage(arguments, capsys):
+    assert trim.main(arguments) == 2
+    assert capsys.readouterr().err.startswith("usage: python3 -m bitrim.trim [--vrefl VOLTS] READINGS")

@@ -139,3 +139,5 @@ reading code=128 trim=8 volts=0.319665
 ```
 
 Each line is a keyword and `name=value` fields, and `#` starts a comment. The file holds exactly one `rail` line and at most one reading for each code and trim, each field given once. A code must be a whole number from 0 to 255, a trim one from -16 to +15, and volts a finite decimal number, above zero for the rail. A file that breaks any of these is refused with the line named once, and so is an unknown keyword or field, a missing field or reading, and an empty file. A second `rail` line is refused even when it repeats the first, because it means that two tester runs were joined. The routine also fails on a step off by more than 0.1 LSB per count, a reversed sign or a trim word outside -16 to +15. `tests/cases/` holds a file for each refusal. The trim bench uses the same routine on ngspice readings, and then verifies the trimmed part at codes 40, 128 and 216 at the corner's own supply and temperature and at code 128 at 1.08 V and 1.32 V, 0 C and 70 C.
+
+A file read with the second reference rail raised states it on one `vrefl volts=...` line, from 0 V to 0.3 V (a reading up to 1 mV past either end is taken) and below the rail. A file without that line was read at vrefl 0. The routine then works in the window, with an LSB of (rail - vrefl)/256 and code n ideally at vrefl + (rail - vrefl) * n / 256. A trim word is valid only at the vrefl it was found at, so `trim_word(text, vrefl)` takes the vrefl the part will be used at (`python3 -m bitrim.trim --vrefl 0.3 READINGS`, 0 by default) and refuses a file whose vrefl is more than 1 mV from it. A second `vrefl` line is refused like a second rail.
