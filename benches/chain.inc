@@ -4,13 +4,16 @@
 .include $ROOT/spice/bitrim_logic.spice
 
 * Defaults, which a deck overrides after its .include
-.param code=128 trim=0 final=-1 change=1 warm=64u
+.param code=128 trim=0 final=-1 change=1 warm=64u vrefl=0
 .param eff={min(max(code + trim, 0), 255)}
-.param level={vrail * eff / 256}
+.param span={vrail - vrefl}
+.param level={vrefl + span * eff / 256}
 .csparam rail={vrail}
 .csparam warm={warm}
 .csparam supply={vdd}
-.csparam target={vrail * code / 256}
+.csparam low={vrefl}
+.csparam lsb={span / 256}
+.csparam target={vrefl + span * code / 256}
 
 * The chain benches limit the time step to 20 ns.
 
@@ -18,6 +21,8 @@
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 vrail vrail 0 {vrail}
+vlow low_source 0 {vrefl}
+rlow low_source vrefl 300  ; the largest source impedance that vrefl may have
 
 * CLOCK AND RESET
 * Reset is released at 20 ns, ahead of the first rising clock edge at 62.5 ns, so no pulse is lost.
@@ -33,7 +38,7 @@ rrst rst_source rst_n 1k
 xlogic clk rst_n bit_source vddd 0 bitrim_logic code={code} trim={trim} final={final} change={change}
 rbit bit_source bit 1k
 cbit bit 0 10f  ; stream wire from the modulator
-xdut vdda vddd 0 vrail clk bit out bitrim
+xdut vdda vddd 0 vrail vrefl clk bit out bitrim
 cload out 0 20p
 
 * SETTLED START
@@ -42,17 +47,18 @@ cload out 0 20p
 * ladder sits below its mean by the ramp it will climb. With the modulator's accumulator a_k after
 * k clocks, that node's ripple follows -(a_k - mean a) and the mean of a over one period is
 * (256 - g) / 2, where g = gcd(eff, 256) is the largest power of two dividing eff. Its offset is
-* then vrail T / tau1 (128 - eff + g / 2) / 256. Starting at the mean level instead excites the
-* ladder's slow mode (20 us at tt, about 29 us at ss_cold) by over a LSB. The ladder's RC moves
-* by 0.61 to 1.46 over the corners, so the benches warm up for two stream periods before they
-* measure, and tau1 is set near its ss_cold value, where that mode decays slowest.
+* then span T / tau1 (128 - eff + g / 2) / 256, where span = vrail - vrefl is the driver's swing.
+* Starting at the mean level instead excites the ladder's slow mode (20 us at tt, about 29 us at
+* ss_cold) by over a LSB. The ladder's RC moves by 0.61 to 1.46 over the corners, so the benches
+* warm up for two stream periods before they measure, and tau1 is set near its ss_cold value,
+* where that mode decays slowest.
 .param tclk=125n
 * tau1: R1 C1 at the first node is 6.0 us at tt, from its 6.2 mV ripple at code 128
 .param tau1=8.0u
 .param g={eff == 0 ? 256 : (eff - 2*floor(eff/2) > 0 ? 1 : (eff - 4*floor(eff/4) > 0 ? 2 : (eff - 8*floor(eff/8) > 0 ? 4
 + : (eff - 16*floor(eff/16) > 0 ? 8 : (eff - 32*floor(eff/32) > 0 ? 16 : (eff - 64*floor(eff/64) > 0 ? 32
 + : (eff - 128*floor(eff/128) > 0 ? 64 : 128)))))))}
-.param n1start={eff == 0 ? level : level - vrail * tclk / tau1 * (128 - eff + g / 2) / 256}
+.param n1start={eff == 0 ? level : level - span * tclk / tau1 * (128 - eff + g / 2) / 256}
 .param qstart={eff == 0 ? 0 : vdd}
 .csparam qstart={qstart}
 .ic v(xdut.xret.master)={qstart} v(xdut.xret.master_b)={vdd - qstart}

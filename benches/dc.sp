@@ -2,7 +2,7 @@ BITRIM output error and power at one code
 .include $ROOT/benches/chain.inc
 
 .control
-save v(out) i(vdda) i(vddd) i(vrail) v(xdut.xret.master) v(xdut.xret.master_b) v(xdut.xret.slave) v(xdut.xret.slave_b)
+save v(out) i(vdda) i(vddd) i(vrail) i(vlow) v(xdut.xret.master) v(xdut.xret.master_b) v(xdut.xret.slave) v(xdut.xret.slave_b)
 let period = 256 * 125n
 let first = warm
 let second = warm + period
@@ -35,18 +35,19 @@ meas tran out2 avg v(out) from=$&second to=$&stop
 meas tran ia avg i(vdda) from=$&second to=$&stop
 meas tran id avg i(vddd) from=$&second to=$&stop
 meas tran ir avg i(vrail) from=$&second to=$&stop
+meas tran il avg i(vlow) from=$&second to=$&stop
 
 * SETTLING CHECK
-let lsb = rail / 256
 let drift = abs(out2 - out1) / lsb
 if drift gt 0.02
   echo "error: output moved $&drift LSB between the last two stream periods"
 else
   let output_v = out2
   let error_lsb = (out2 - target) / lsb
-  let analog_uw = -(ia * supply + ir * rail) * 1e6
+  let analog_uw = -(ia * supply + ir * rail + il * low) * 1e6
   let logic_uw = -id * supply * 1e6
-  print output_v error_lsb analog_uw logic_uw
+  let vrefl_sink_ua = il * 1e6
+  print output_v error_lsb analog_uw logic_uw vrefl_sink_ua
 end
 .endc
 .end

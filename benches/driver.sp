@@ -1,12 +1,15 @@
 BITRIM driver level, the first-order stream through the drawn driver into the ladder
-.param tclk=125n
-.param level={vrail * code / 256}
+.param tclk=125n vrefl=0
+.param level={vrefl + (vrail - vrefl) * code / 256}
 .csparam rail={vrail}
+.csparam low={vrefl}
 .csparam clock={tclk}
 .csparam count={code}
 
-* SUPPLY
+* SUPPLIES
 vrail vrail 0 {vrail}
+vlow low_source 0 {vrefl}
+rlow low_source vrefl 300  ; the largest source impedance that vrefl may have
 
 * STREAM
 * Slot j carries floor(j code / 256) - floor((j - 1) code / 256), and the last 1 ns of each
@@ -23,7 +26,7 @@ vedges edges 0 pulse(0 1 {tclk - 1n} 1n 1n {tclk / 2} {tclk})
 redges edges 0 1meg
 
 * DRIVER
-xdrv vrail 0 in drv bitrim_driver
+xdrv vrail vrefl 0 in drv bitrim_driver
 
 * LADDER
 * Each resistor is one rhigh as long as its units in series, and each capacitor one
@@ -70,12 +73,12 @@ if (average1 lt 0) or (average2 lt 0)
 end
 
 * SETTLING CHECK
-let lsb = rail / 256
+let lsb = (rail - low) / 256
 let drift = abs(average2 - average1) / lsb
 if drift gt 0.02
   echo "error: driver average moved $&drift LSB between the last two stream periods"
 else
-  let error_lsb = ((average1 + average2) / 2 - rail * count / 256) / lsb
+  let error_lsb = ((average1 + average2) / 2 - low - (rail - low) * count / 256) / lsb
   print error_lsb
 end
 .endc

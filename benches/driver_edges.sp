@@ -1,8 +1,14 @@
 driver_edges
 
+* The driver's output is timed at the middle of its swing, from vrefl to vrail.
+.param vrefl=0
+.csparam middle={(vrefl + vrail) / 2}
+
 * SUPPLIES
 vddd vddd 0 {vdd}
 vrail vrail 0 {vrail}
+vlow low_source 0 {vrefl}
+rlow low_source vrefl 300  ; the largest source impedance that vrefl may have
 vhigh high 0 {vdd}
 
 * CLOCK AND DATA
@@ -14,18 +20,20 @@ rdata data_source d 1k
 
 * FLIP-FLOP, DRIVER AND FIRST LADDER SECTION
 xret vddd 0 clk d q qb bitrim_retime
-xdrv vrail 0 qb out bitrim_driver
+xdrv vrail vrefl 0 qb out bitrim_driver
 xr1 out ladder1 0 rhigh w=0.5u l=185u
 xc1 ladder1 0 cap_cmim w=81.6u l=81.6u
 
 * ON-RESISTANCE
-* Each instance holds one device on with 10 mV across it.
-xup vrail 0 0 up bitrim_driver
+* Each instance holds one device on with 10 mV across it, the pull-down's source on its own
+* source at vrefl.
+xup vrail 0 0 0 up bitrim_driver
 vup up 0 {vrail-0.01}
-xdown vrail 0 high down bitrim_driver
-vdown down 0 0.01
+xdown vrail down_source 0 high down bitrim_driver
+vsource down_source 0 {vrefl}
+vdown down 0 {vrefl+0.01}
 
-.ic v(xret.master)=0 v(xret.slave)=0 v(ladder1)={vrail/2}
+.ic v(xret.master)=0 v(xret.slave)=0 v(ladder1)={(vrefl + vrail) / 2}
 
 * Tighter truncation control holds edge times to about 1 ps without a small fixed step.
 .option trtol=1
@@ -35,13 +43,12 @@ save clk out vddd vrail vddd#branch vup#branch vdown#branch
 tran 0.1n 480n
 
 let half_vdd = v(vddd)[0]/2
-let half_rail = v(vrail)[0]/2
 
 * EDGE DELAYS
 let rise_delay = -1
 let fall_delay = -1
-meas tran rise_delay trig v(clk) val=half_vdd fall=1 td=300n targ v(out) val=half_rail rise=1 td=300n
-meas tran fall_delay trig v(clk) val=half_vdd fall=1 td=400n targ v(out) val=half_rail fall=1 td=400n
+meas tran rise_delay trig v(clk) val=half_vdd fall=1 td=300n targ v(out) val=middle rise=1 td=300n
+meas tran fall_delay trig v(clk) val=half_vdd fall=1 td=400n targ v(out) val=middle fall=1 td=400n
 
 * ON-RESISTANCE
 let up_current = 0

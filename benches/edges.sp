@@ -1,8 +1,14 @@
 BITRIM edge skew through the drawn flip-flop and driver into the first ladder section
 
+* The driver's output is timed at the middle of its swing, from vrefl to vrail.
+.param vrefl=0
+.csparam middle={(vrefl + vrail) / 2}
+
 * SUPPLIES
 vddd vddd 0 {vdd}
 vrail vrail 0 {vrail}
+vlow low_source 0 {vrefl}
+rlow low_source vrefl 300  ; the largest source impedance that vrefl may have
 
 * CLOCK AND DATA
 * d toggles on every rising clock edge, half a period from the sampling edge, so the driver
@@ -16,7 +22,7 @@ cdata d 0 10f  ; stream wire from the modulator
 
 * FLIP-FLOP AND DRIVER
 xret vddd 0 clk d q qb bitrim_retime
-xdrv vrail 0 qb drv bitrim_driver
+xdrv vrail vrefl 0 qb drv bitrim_driver
 
 * FIRST LADDER SECTION
 * The ladder's own units: R1 two 91.73 um segments, 0.595 MOhm, and C1 eight 28.73 um squares,
@@ -29,7 +35,7 @@ xc1 n1 0 cap_cmim w=28.73u l=28.73u m=8
 * The flip-flop holds the d of its first clock phase, and n1 sits at the middle of a stream
 * of equal halves.
 .ic v(xret.master)=0 v(xret.master_b)={vdd} v(xret.slave)=0 v(xret.slave_b)={vdd}
-.ic v(n1)={vrail/2}
+.ic v(n1)={(vrefl + vrail) / 2}
 
 * Tighter truncation control holds edge times to about 1 ps without a small fixed step.
 .option trtol=1
@@ -64,13 +70,12 @@ if start_error gt 0.01
 end
 
 let half_vdd = high / 2
-let half_rail = v(vrail)[0] / 2
 
 * EDGE DELAYS
 let rise_delay = -1
 let fall_delay = -1
-meas tran rise_delay trig v(clk) val=half_vdd fall=1 td=300n targ v(drv) val=half_rail rise=1 td=300n
-meas tran fall_delay trig v(clk) val=half_vdd fall=1 td=400n targ v(drv) val=half_rail fall=1 td=400n
+meas tran rise_delay trig v(clk) val=half_vdd fall=1 td=300n targ v(drv) val=middle rise=1 td=300n
+meas tran fall_delay trig v(clk) val=half_vdd fall=1 td=400n targ v(drv) val=middle fall=1 td=400n
 if (rise_delay le 0) or (rise_delay ge 2n) or (fall_delay le 0) or (fall_delay ge 2n)
   echo "error: no driver edge within 2 ns of the sampling clock edge"
   quit 1

@@ -23,7 +23,7 @@ vedges edges 0 pulse(0 1 {tclk - 1n} 1n 1n {tclk / 2} {tclk})
 redges edges 0 1meg
 
 * DRIVER, LADDER AND BUFFER INPUT
-xdrv vrail 0 in drv bitrim_driver
+xdrv vrail 0 0 in drv bitrim_driver
 xlad drv out 0 bitrim_ladder
 xinput out 0 cap_cmim w=2.6u l=2.6u  ; OTA input in unity gain (9 fF) and its wire
 

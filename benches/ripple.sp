@@ -37,7 +37,6 @@ meas tran high max v(out) from=$&second to=$&stop
 meas tran low min v(out) from=$&second to=$&stop
 
 * SETTLING CHECK
-let lsb = rail / 256
 let drift = abs(out2 - out1) / lsb
 if drift gt 0.02
   echo "error: output moved $&drift LSB between the last two stream periods"

@@ -35,7 +35,6 @@ end
 * FINAL LEVEL
 * The run ends 36 us after the settling limit, where the slow mode left at ss_cold (about
 * 29 us) has decayed to about 0.01 LSB. The last two windows must agree within 0.02 LSB.
-let lsb = rail / 256
 let middle = stop - window
 let start = stop - 2 * window
 meas tran before avg v(out) from=$&start to=$&middle
@@ -49,7 +48,7 @@ end
 * LAST TIME OUTSIDE 1 LSB
 let outside = abs(v(out) - settled) gt lsb
 let settle_us = (vecmax(time * outside) - change) * 1e6
-let final_lsb = (settled - rail * 224 / 256) / lsb
+let final_lsb = (settled - low - (rail - low) * 224 / 256) / lsb
 print settle_us final_lsb
 .endc
 .end

@@ -15,6 +15,9 @@ NETLIST = os.environ["SIGNOFF_NETLIST"]
 CORNER_VDD = float(os.environ["SIGNOFF_VDD"])
 CORNER_TEMP = float(os.environ["SIGNOFF_TEMP"])
 RAIL = float(os.environ["SIGNOFF_VRAIL"])
+# vrefl is tied to vss unless a row sets it
+VREFL = float(os.environ.get("SIGNOFF_VREFL", "0"))
+LSB = (RAIL - VREFL) / trim.CODES
 
 TRIM_VDD, TRIM_TEMP = 1.2, 27.0
 VERIFY_CODES = (40, 128, 216)
@@ -69,9 +72,11 @@ BUFFER = """
 vdda vdda 0 {{vdd}}
 vddd vddd 0 {{vdd}}
 vrail vrail 0 {{vrail}}
+vlow low_source 0 {vrefl}
+rlow low_source vrefl 300
 vclk clk 0 0
 vbit bit 0 0
-xdut vdda vddd 0 vrail clk bit out bitrim
+xdut vdda vddd 0 vrail vrefl clk bit out bitrim
 cload out 0 20p
 vhold hold 0 {level:.9f}
 rhold hold xdut.drv 1m
@@ -107,7 +112,7 @@ def read(code, trim_word, vdd, temp):
     except readings.ReadingError as error:
         raise SystemExit(f"trim: reading {name}: {error}, see {name}.log") from None
     drop, offset = buffer(code, trim_word, vdd, temp)
-    return drive - readings.correction(code, trim_word, RAIL) - drop + offset
+    return drive - readings.correction(code, trim_word, RAIL - VREFL) - drop + offset
 
 
 def ngspice(name, lines):
@@ -125,7 +130,7 @@ def buffer(code, trim_word, vdd, temp):
     """The ladder's DC drop from the OTA's input current and the buffer's offset, from an
     operating point of the macro with its ladder input held at the reading's level."""
     name = f"buffer_{code}_{trim_word}_{vdd:g}_{temp:g}"
-    level = RAIL * readings.level(code, trim_word) / trim.CODES
+    level = VREFL + LSB * readings.level(code, trim_word)
     status, log = ngspice(name, [
         f"BITRIM ladder drop and buffer offset at code {code}, trim {trim_word}, {vdd:g} V, {temp:g} C",
         f".include {HEADER}",
@@ -133,7 +138,7 @@ def buffer(code, trim_word, vdd, temp):
         f".include {ROOT / 'spice' / 'bitrim.spice'}",
         f".param vdd={vdd}",
         f".temp {temp}",
-        BUFFER.format(level=level),
+        BUFFER.format(level=level, vrefl=VREFL),
     ])
     if status:
         raise SystemExit(f"trim: buffer {name}: ngspice exited with {status}")
@@ -142,7 +147,7 @@ def buffer(code, trim_word, vdd, temp):
         offset = readings.reading(log, temp, "offset")
     except readings.ReadingError as error:
         raise SystemExit(f"trim: buffer {name}: {error}, see {name}.log") from None
-    DROPS.append(drop / (RAIL / trim.CODES))
+    DROPS.append(drop / LSB)
     return drop, offset
 
 
@@ -155,7 +160,7 @@ def simulate(name, code, trim_word, vdd, temp, limit, method="gear"):
         "" if method == "gear" else f".option method={method}",
         f".include {NETLIST}",
         STREAM,
-        f".param vdd={vdd} code={code} trim={trim_word}",
+        f".param vdd={vdd} code={code} trim={trim_word} vrefl={VREFL}",
         f".temp {temp}",
         CONTROL.format(start=start, stop=stop, limit=limit),
     ])
@@ -164,43 +169,53 @@ def simulate(name, code, trim_word, vdd, temp, limit, method="gear"):
     return log
 
 
-def main():
+def trim_part():
+    """The two nominal readings at code 128 and the routine's word from them."""
     base = read(trim.TRIM_CODE, 0, TRIM_VDD, TRIM_TEMP)
     probe = read(trim.TRIM_CODE, trim.PROBE_TRIM, TRIM_VDD, TRIM_TEMP)
     tester = "\n".join([
         f"rail volts={RAIL:.6g}",
+        f"vrefl volts={VREFL:.6g}",
         f"reading code={trim.TRIM_CODE} trim=0 volts={base:.9f}",
         f"reading code={trim.TRIM_CODE} trim={trim.PROBE_TRIM} volts={probe:.9f}",
         "",
     ])
     (RUN / "readings.txt").write_text(tester)
     try:
-        word = trim.trim_word(tester)
+        word = trim.trim_word(tester, VREFL)
     except trim.TrimError as error:
         raise SystemExit(f"trim: {error}") from None
-    lsb = RAIL / trim.CODES
+    return base, probe, word
+
+
+def error_lsb(volts, code):
+    return trim.error_lsb(volts, code, RAIL, VREFL)
+
+
+def main(ends_too=True):
+    base, probe, word = trim_part()
 
     # VERIFY AT THE CORNER'S OWN SUPPLY AND TEMPERATURE
     own = {code: read(code, word, CORNER_VDD, CORNER_TEMP) for code in VERIFY_CODES}
-    verify = readings.worst(trim.error_lsb(volts, code, RAIL) for code, volts in own.items())
+    verify = readings.worst(error_lsb(volts, code) for code, volts in own.items())
+    print(f"trim_code = {word}")
+    print(f"untrimmed_lsb = {error_lsb(base, trim.TRIM_CODE):.4f}")
+    print(f"verify_lsb = {verify:.4f}")
 
     # CODE 128 AT THE ENDS
-    ends = {}
-    for vdd, temp in ENDS:
-        same = abs(vdd - CORNER_VDD) < 1e-6 and abs(temp - CORNER_TEMP) < 1e-6
-        ends[(vdd, temp)] = own[trim.TRIM_CODE] if same else read(trim.TRIM_CODE, word, vdd, temp)
-    error = readings.worst(trim.error_lsb(volts, trim.TRIM_CODE, RAIL) for volts in ends.values())
+    if ends_too:
+        ends = {}
+        for vdd, temp in ENDS:
+            same = abs(vdd - CORNER_VDD) < 1e-6 and abs(temp - CORNER_TEMP) < 1e-6
+            ends[(vdd, temp)] = own[trim.TRIM_CODE] if same else read(trim.TRIM_CODE, word, vdd, temp)
+        error = readings.worst(error_lsb(volts, trim.TRIM_CODE) for volts in ends.values())
 
-    # The trimmed level at 27 C and 1.2 V lies on the line through the two nominal readings,
-    # whose slope the routine has just checked, so it is computed rather than read again.
-    nominal = base + word * (probe - base) / trim.PROBE_TRIM
-    drift = readings.worst((volts - nominal) / lsb for volts in ends.values())
-
-    print(f"trim_code = {word}")
-    print(f"untrimmed_lsb = {trim.error_lsb(base, trim.TRIM_CODE, RAIL):.4f}")
-    print(f"verify_lsb = {verify:.4f}")
-    print(f"error_lsb = {error:.4f}")
-    print(f"drift_lsb = {drift:.4f}")
+        # The trimmed level at 27 C and 1.2 V lies on the line through the two nominal readings,
+        # whose slope the routine has just checked, so it is computed rather than read again.
+        nominal = base + word * (probe - base) / trim.PROBE_TRIM
+        drift = readings.worst((volts - nominal) / LSB for volts in ends.values())
+        print(f"error_lsb = {error:.4f}")
+        print(f"drift_lsb = {drift:.4f}")
     print(f"input_drop_lsb = {readings.worst(DROPS):.4f}")
     print(f"retried_readings = {len(RETRIES)}")
 
@@ -209,10 +224,15 @@ def reading_only():
     """One untrimmed reading at the corner's own supply and temperature, as the dc bench reads it."""
     code = int(float(os.environ["SIGNOFF_CODE"]))
     volts = read(code, 0, CORNER_VDD, CORNER_TEMP)
-    print(f"reading_lsb = {trim.error_lsb(volts, code, RAIL):.4f}")
+    print(f"reading_lsb = {error_lsb(volts, code):.4f}")
     print(f"input_drop_lsb = {readings.worst(DROPS):.4f}")
     print(f"retried_readings = {len(RETRIES)}")
 
 
+# The window's row needs the trim and its check at the corner, not the ends of code 128.
+MODES = {(): main, ("reading",): reading_only, ("window",): lambda: main(ends_too=False)}
+
 if __name__ == "__main__":
-    reading_only() if sys.argv[1:] == ["reading"] else main()
+    if tuple(sys.argv[1:]) not in MODES:
+        sys.exit("usage: python3 benches/trim.py [reading | window]")
+    MODES[tuple(sys.argv[1:])]()

@@ -63,10 +63,10 @@ def duty(code, trim_word, first=FIRST, count=None):
     return (bit(first) / 2 + whole + bit(first + count) / 2) / count
 
 
-def correction(code, trim_word, rail, first=FIRST, count=None):
-    """What the window's own share of ones adds to an ideal average of the rail, against the
-    clamped code over 256: a reading subtracts it. Over whole stream repeats it is zero."""
-    return rail * (duty(code, trim_word, first, count) - level(code, trim_word) / CODES)
+def correction(code, trim_word, span, first=FIRST, count=None):
+    """What the window's own share of ones adds to an ideal average of the driver's swing `span`,
+    against the clamped code over 256: a reading subtracts it. Over whole stream repeats it is zero."""
+    return span * (duty(code, trim_word, first, count) - level(code, trim_word) / CODES)
 
 
 def stream_path(macro, chain):
@@ -80,9 +80,9 @@ def stream_path(macro, chain):
     path = [line for line in lines[first + 1:last] if line.strip()]
     if not path:
         raise ReadingError("the macro netlist has no stream path between its headings")
-    cell = "\n".join([".subckt bitrim_stream vddd vss vrail clk bit", *path, ".ends bitrim_stream"])
+    cell = "\n".join([".subckt bitrim_stream vddd vss vrail vrefl clk bit", *path, ".ends bitrim_stream"])
     cuts = {
-        "xdut vdda vddd 0 vrail clk bit out bitrim": "xdut vddd 0 vrail clk bit bitrim_stream",
+        "xdut vdda vddd 0 vrail vrefl clk bit out bitrim": "xdut vddd 0 vrail vrefl clk bit bitrim_stream",
         "cload out 0 20p": "",
     }
     for line, replacement in cuts.items():

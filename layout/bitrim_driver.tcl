@@ -5,7 +5,7 @@ snap internal
 # DEVICE SIZES
 set up_width 7.0       ;# per finger: 56 um in all
 set up_fingers 8
-set down_width 1.6     ;# per finger: 3.2 um in all
+set down_width 5.5     ;# per finger: 11 um in all
 set down_fingers 2
 
 # The drain and source straps cross each column, so narrower fingers would crowd them.
@@ -82,25 +82,34 @@ set down_drain [strap $down 1 -0.285]
 rect [expr {$up_drain - 0.145}] -0.435 [expr {$down_drain + 0.145}] -0.135 metal3
 
 # SOURCES AND TIES
-# Source columns reach a Metal3 strap at their lower end. The strap runs out to a via
-# stack on the outer side of the guard ring, so it is both the supply and the body tie.
-# The stack's Metal1 widens the ring outward only and its Metal2 is sized for the minimum
-# area.
-proc rail {columns width side} {
+# Source columns reach a Metal3 strap at their lower end, which runs out past the guard ring.
+# The pull-up's strap drops to the ring through a via stack there, so it is both the supply and
+# the body tie. The pull-down's source is vrefl and its body vss, so its strap crosses the ring
+# and the ring takes its own via stack, level with the channel's upper edge. Each stack's Metal1
+# widens the ring outward only and its Metal2 is sized for the minimum area.
+proc stack {x y} {
+    rect [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}] metal1
+    rect [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}] metal2
+    cut sg13g2::via1_draw $x $y
+}
+
+proc rail {columns width side tied} {
     set y [expr {-$width + 0.285}]
     strap $columns 0 $y
     set ring [expr {[lindex $columns end] + $side * 0.58}]
-    rect [expr {$ring - 0.15}] [expr {$y - 0.15}] [expr {$ring + 0.15}] [expr {$y + 0.15}] metal1
-    rect [expr {$ring - 0.15}] [expr {$y - 0.25}] [expr {$ring + 0.15}] [expr {$y + 0.25}] metal2
-    cut sg13g2::via1_draw $ring $y
-    cut sg13g2::via2_draw $ring $y
+    if {$tied} {
+        stack $ring $y
+        cut sg13g2::via2_draw $ring $y
+    } else {
+        stack $ring -0.6
+    }
     set end [expr {$ring + $side * 0.8}]
     rect [expr {min([lindex $columns 0], $end)}] [expr {$y - 0.15}] [expr {max([lindex $columns 0], $end)}] [expr {$y + 0.15}] metal3
-    return [list $end $y]
+    return [list $end $y $ring]
 }
 
-set up_rail [rail $up $up_width -1]
-set down_rail [rail $down $down_width 1]
+set up_rail [rail $up $up_width -1 1]
+set down_rail [rail $down $down_width 1 0]
 
 # PORTS
 proc port_label {name number layer x y} {
@@ -110,9 +119,10 @@ proc port_label {name number layer x y} {
 }
 
 port_label vrail 1 metal3 [expr {[lindex $up_rail 0] + 0.15}] [lindex $up_rail 1]
-port_label vss 2 metal3 [expr {[lindex $down_rail 0] - 0.15}] [lindex $down_rail 1]
-port_label in 3 metal2 0 0.22
-port_label out 4 metal3 0 -0.285
+port_label vrefl 2 metal3 [expr {[lindex $down_rail 0] - 0.15}] [lindex $down_rail 1]
+port_label vss 3 metal2 [lindex $down_rail 2] -0.6
+port_label in 4 metal2 0 0.22
+port_label out 5 metal3 0 -0.285
 
 gds write bitrim_driver.gds
 quit -noprompt

@@ -74,9 +74,9 @@ pmos m1 5 1.0             ;# clkn
 nmos m2 5 0.5
 pmos m3 6 1.0             ;# clkp
 nmos m4 6 0.5
-pmos m15 7 1.65           ;# slave input, drives the qb stage
+pmos m15 7 3.3            ;# slave input, drives the qb stage
 nmos m18 7 1.1
-pmos m16 8 1.65           ;# slave input, clocked
+pmos m16 8 3.3            ;# slave input, clocked
 nmos m17 8 1.1
 pmos m22 9 0.5            ;# slave keeper, clocked
 nmos m23 9 0.3
@@ -86,7 +86,7 @@ pmos m19 11 0.5           ;# slave inverter
 nmos m20 11 0.3
 pmos m25 12 0.5           ;# q
 nmos m26 12 0.3
-pmos m27 13 2.8           ;# qb pull-up, weaker than the pull-down
+pmos m27 13 6.0           ;# qb pull-up
 nmos m28 13 5.5 2         ;# qb pull-down, two 5.5 um fingers
 
 # CHANNEL TRACKS

@@ -1,9 +1,9 @@
 * BITRIM macro above its leaf cells
 
-.subckt bitrim vdda vddd vss vrail clk bit out
+.subckt bitrim vdda vddd vss vrail vrefl clk bit out
 * STREAM PATH
 xret vddd vss clk bit q qb bitrim_retime
-xdrv vrail vss qb drv bitrim_driver
+xdrv vrail vrefl vss qb drv bitrim_driver
 xlad drv lad vss bitrim_ladder
 
 * BUFFER

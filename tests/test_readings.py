@@ -194,17 +194,17 @@ def test_level_clamps_at_both_ends():
 
 # STREAM PATH DECK
 
-MACRO = """.subckt bitrim vdda vddd vss vrail clk bit out
+MACRO = """.subckt bitrim vdda vddd vss vrail vrefl clk bit out
 * STREAM PATH
 xret vddd vss clk bit q qb bitrim_retime
-xdrv vrail vss qb drv bitrim_driver
+xdrv vrail vrefl vss qb drv bitrim_driver
 
 * BUFFER
 xota vdda vss vbp lad out out bitrim_ota
 .ends bitrim
 """
 CHAIN = """vdda vdda 0 1.2
-xdut vdda vddd 0 vrail clk bit out bitrim
+xdut vdda vddd 0 vrail vrefl clk bit out bitrim
 cload out 0 20p
 .ic v(xdut.lad)=0.3
 """
@@ -214,12 +214,12 @@ def test_stream_path_keeps_the_stream_cells_in_order_and_drops_the_buffer():
     deck = readings.stream_path(MACRO, CHAIN).splitlines()
     cell = deck[:deck.index(".ends bitrim_stream") + 1]
     assert cell == [
-        ".subckt bitrim_stream vddd vss vrail clk bit",
+        ".subckt bitrim_stream vddd vss vrail vrefl clk bit",
         "xret vddd vss clk bit q qb bitrim_retime",
-        "xdrv vrail vss qb drv bitrim_driver",
+        "xdrv vrail vrefl vss qb drv bitrim_driver",
         ".ends bitrim_stream",
     ]
-    assert "xdut vddd 0 vrail clk bit bitrim_stream" in deck
+    assert "xdut vddd 0 vrail vrefl clk bit bitrim_stream" in deck
     assert not any("bitrim_ota" in line or "cload" in line for line in deck)
     assert ".ic v(xdut.lad)=0.3" in deck
 

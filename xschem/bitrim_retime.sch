@@ -10,22 +10,19 @@ T {Master at small sizes. d is stable for half a period
 on either side of the falling edge, so its speed is free.} 440 260 0 0 0.2 0.2 {}
 T {Master keeper at minimum. It only holds master_b
 while clk is low.} 840 260 0 0 0.2 0.2 {}
-T {Slave input 1.65 um PMOS and 1.1 um NMOS to drive
+T {Slave input 3.3 um PMOS and 1.1 um NMOS to drive
 the qb stage. Their ratio trims the driver's rise
 minus fall delay, by about 9 ps for 0.1 um of PMOS.} 1040 260 0 0 0.2 0.2 {}
 T {Slave inverter, keeper and q at minimum.
 They are off the qb path.} 1240 260 0 0 0.2 0.2 {}
-T {qb stage for about 100 fF of driver gate. The 11 um NMOS
+T {qb stage for about 150 fF of driver gate. The 11 um NMOS
 takes qb to ground fast, because the driver's 0.6 V
 pull-up conducts only within about 0.15 V of ground.
-The 2.8 um PMOS is weaker, since the driver's pull-down
-turns on early in the rising edge. The pair sets the
-driver's rise minus fall delay and its drift with
-temperature and supply: a wider PMOS raises the slow
-corner's skew and lowers its drift, a wider NMOS lowers
-the skew and raises the drift. 2.8 and 11 um keep the skew
-within 0.1 ns and its drift within 0.05 ns at once on
-the drawn cell (make driver-skew).} 1840 260 0 0 0.2 0.2 {}
+The 6 um PMOS takes qb high fast enough that a pull-down
+source at vrefl 0.3 V, which turns on near 0.8 V, delays
+the fall little more than at vrefl 0. A wider PMOS also
+lowers the fall delay at every vrefl, so the skew is
+centred by the slave input's ratio.} 1840 260 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -300 0 0 {name=p1 lab=vddd}
 C {iopin.sym} -200 -270 0 0 {name=p2 lab=vss}
 C {ipin.sym} -200 -240 0 0 {name=p3 lab=clk}
@@ -102,12 +99,12 @@ C {lab_pin.sym} 920 130 0 1 {name=p59 lab=master_keep_n}
 C {lab_pin.sym} 880 160 0 0 {name=p60 lab=master}
 C {lab_pin.sym} 920 160 0 1 {name=p61 lab=vss}
 C {lab_pin.sym} 920 190 0 1 {name=p62 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -260 0 0 {name=M15 l=0.13u w=1.65u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -260 0 0 {name=M15 l=0.13u w=3.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 -290 0 1 {name=p63 lab=vddd}
 C {lab_pin.sym} 1120 -260 0 1 {name=p64 lab=vddd}
 C {lab_pin.sym} 1120 -230 0 1 {name=p65 lab=slave_in_p}
 C {lab_pin.sym} 1080 -260 0 0 {name=p66 lab=master_b}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -140 0 0 {name=M16 l=0.13u w=1.65u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -140 0 0 {name=M16 l=0.13u w=3.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 -170 0 1 {name=p67 lab=slave_in_p}
 C {lab_pin.sym} 1120 -140 0 1 {name=p68 lab=vddd}
 C {lab_pin.sym} 1120 -110 0 1 {name=p69 lab=slave}
@@ -162,7 +159,7 @@ C {lab_pin.sym} 1720 10 0 1 {name=p107 lab=q}
 C {lab_pin.sym} 1680 40 0 0 {name=p108 lab=slave_b}
 C {lab_pin.sym} 1720 40 0 1 {name=p109 lab=vss}
 C {lab_pin.sym} 1720 70 0 1 {name=p110 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -140 0 0 {name=M27 l=0.13u w=2.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -140 0 0 {name=M27 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1920 -170 0 1 {name=p111 lab=vddd}
 C {lab_pin.sym} 1920 -140 0 1 {name=p112 lab=vddd}
 C {lab_pin.sym} 1920 -110 0 1 {name=p113 lab=qb}
