@@ -61,7 +61,7 @@ flow:
 	flow/run.sh
 
 # RECORDED RUNS OUTSIDE CI
-.PHONY: driver-skew crossings stop-repro stop-trace reading-agreement schematic-run
+.PHONY: driver-skew crossings stop-repro stop-trace reading-agreement schematic-run window-dc window-mismatch
 
 reading-agreement: all
 	python3 sweeps/reading_agreement.py doc/reading_agreement.txt
@@ -92,8 +92,24 @@ stop-trace: cosim
 	cd $(STOP_TRACE) && OSDI_TRACE_FROM=4.9399e-6 OSDI_TRACE_INST=xret.xm28 SPICE_USERINIT_DIR=. ngspice -b deck.sp > deck.log 2>&1; \
 	  grep -E "^trace|too small" deck.log
 
+# The output and vrefl's sink current at codes 32, 128 and 224 of a 0.3 V window
+window-dc: all
+	python3 sweeps/window_dc.py doc/window_dc.txt
+
+# The window's change of trimmed code 128 over mismatch, beside its budget in volts. signoff sim
+# exits non-zero when it judges the row missed, so the script reads its verdict from the output,
+# and fails on an output without one.
+WINDOW_MISMATCH := build/window_mismatch
+window-mismatch: all
+	rm -rf $(WINDOW_MISMATCH) && mkdir -p $(WINDOW_MISMATCH)
+	signoff sim signoff/bitrim.toml trim --corner ss_cold,ff_hot --samples 10 --at vrefl=0.3 -j 4 \
+	  --out $(WINDOW_MISMATCH)/trim > $(WINDOW_MISMATCH)/trim.log 2>&1 || true
+	python3 sweeps/window_mismatch.py $(WINDOW_MISMATCH)/trim.log $(WINDOW_MISMATCH)/trim/spec/trim \
+	  doc/driver_skew_window.txt doc/window_mismatch.txt
+
 driver-skew: netlists layout
-	python3 sweeps/driver_skew.py doc/driver_skew.txt
+	python3 sweeps/driver_skew.py doc/driver_skew.txt; status=$$?; \
+	python3 sweeps/driver_skew.py --vrefl 0.3 doc/driver_skew_window.txt && exit $$status
 
 # The chain's whole sign-off run with every cell on its schematic, for the README's
 # schematic column. Its verdict is recorded with it, whatever it is.

@@ -74,9 +74,9 @@ pmos m1 5 1.0             ;# clkn
 nmos m2 5 0.5
 pmos m3 6 1.0             ;# clkp
 nmos m4 6 0.5
-pmos m15 7 3.3            ;# slave input, drives the qb stage
+pmos m15 7 3.8            ;# slave input, drives the qb stage
 nmos m18 7 1.1
-pmos m16 8 3.3            ;# slave input, clocked
+pmos m16 8 3.8            ;# slave input, clocked
 nmos m17 8 1.1
 pmos m22 9 0.5            ;# slave keeper, clocked
 nmos m23 9 0.3

@@ -12,12 +12,13 @@ SKEWED = ("sf", "fs")
 
 # bench, corners, settings, figures to tabulate
 RUNS = [
-    ("driver_edges", CROSSINGS + SKEWED, [()], ("rise_ns", "fall_ns", "skew_ns", "ron_up_ohm", "ron_down_ohm")),
-    ("ota_loop", CROSSINGS, [("vin=0.075",), ("vin=0.3",), ("vin=0.525",)],
+    ("driver_edges", CROSSINGS + SKEWED, [(), ("vrefl=0.3",)],
+     ("rise_ns", "fall_ns", "skew_ns", "ron_up_ohm", "ron_down_ohm")),
+    ("ota_loop", CROSSINGS, [("vin=0.075",), ("vin=0.3",), ("vin=0.525",), ("vin=0.3375",), ("vin=0.5625",)],
      ("gain_db", "pm_deg", "ugf_hz", "psrr_db", "offset_mv", "input_pa")),
     # The start-up row holds at 0 C and 70 C, and the bench prints one line for each temperature given.
     ("startup", CROSSINGS, [("temp=0",), ("temp=70",)], ("started", "start_us", "ramp_start_us", "bias_ua")),
-    ("ripple", CROSSINGS, [("code=129",)], ("ripple_lsb",)),
+    ("ripple", CROSSINGS, [("code=129",), ("code=129", "vrefl=0.3")], ("ripple_lsb",)),
 ]
 
 
@@ -44,11 +45,11 @@ def main():
     lines = [f"Crossings from {CONFIG}, one signoff sim run a point, layouts where drawn.", ""]
     failed = 0
     for bench, corners, sweeps, names in RUNS:
-        lines.append(f"{bench:<14} {'corner':<13} {'setting':<10} " + " ".join(f"{n:>12}" for n in names))
+        lines.append(f"{bench:<14} {'corner':<13} {'setting':<19} " + " ".join(f"{n:>12}" for n in names))
         for corner in corners:
             for settings in sweeps:
                 found, reason = results[(bench, corner, settings)]
-                head = f"{bench:<14} {corner:<13} {' '.join(settings):<10} "
+                head = f"{bench:<14} {corner:<13} {' '.join(settings):<19} "
                 if found is None:
                     failed += 1
                     lines.append(head + f"failed: {reason}")

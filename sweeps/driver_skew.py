@@ -29,11 +29,12 @@ def folder(runs, place):
     return Path(runs) / f"{corner}_{temperature}_{supply}"
 
 
-def run(config, place, runs):
+def run(config, place, runs, vrefl=0.0):
     """Run the bench at one corner, temperature and supply, and return its figures or the reason it failed."""
     corner, temperature, supply = place
     try:
-        found = point(config, BENCH, corner, folder(runs, place), (f"temp={temperature}", f"vdd={supply}"))
+        found = point(config, BENCH, corner, folder(runs, place),
+                      (f"temp={temperature}", f"vdd={supply}", f"vrefl={vrefl:g}"))
     except PointError as error:
         return None, str(error)
     missing = [name for name in FIGURES if name not in found]
@@ -79,23 +80,27 @@ def where(place):
 def main():
     parser = argparse.ArgumentParser(description="Tabulate the driver edge skew over corners, temperature and supply.")
     parser.add_argument("output", help="table to write")
-    parser.add_argument("--runs", default="build/driver_skew", help="folder for the run of each point")
+    parser.add_argument("--vrefl", type=float, default=0.0, help="second reference rail, the bottom of the swing")
+    parser.add_argument("--runs", help="folder for the run of each point")
     arguments = parser.parse_args()
+    runs = arguments.runs or f"build/driver_skew/vrefl_{arguments.vrefl:g}"
 
     # SIMULATIONS
     configs = dict(CORNERS)
     places = [(corner, temperature, supply) for corner, _ in CORNERS
               for temperature in TEMPERATURES for supply in SUPPLIES]
     with ThreadPoolExecutor(WORKERS) as pool:
-        outcomes = list(pool.map(lambda place: run(configs[place[0]], place, arguments.runs), places))
+        outcomes = list(pool.map(lambda place: run(configs[place[0]], place, runs, arguments.vrefl), places))
     results = {place: found for place, (found, _) in zip(places, outcomes)}
     failures = [f"{where(place)}: {reason}" for place, (found, reason) in zip(places, outcomes) if found is None]
 
     # TABLE
-    simulated = sorted({netlists(arguments.runs, place) for place, found in results.items() if found})
-    lines = [f"Driver edge skew from bench {BENCH}, one signoff sim run a point.",
+    simulated = sorted({netlists(runs, place) for place, found in results.items() if found})
+    lines = [f"Driver edge skew from bench {BENCH} at vrefl {arguments.vrefl:g} V, one signoff sim run a point.",
              f"Netlists as signoff sim states them: {'; '.join(simulated)}; a drawn cell it does not name is extracted.",
-             "Skew is rise minus fall delay from the falling clock edge to half the rail at the driver output.",
+             "Skew is rise minus fall delay from the falling clock edge to the middle of the driver's swing,",
+             "(vrefl + vrail) / 2, with vrefl fed through 300 Ohm. The pull-down's on-resistance is taken",
+             "with its source at vrefl.",
              "Drift is the change of skew from 27 C and 1.2 V at the same corner.",
              "",
              f"{'corner':<8} {'temp_C':>6} {'vdd_V':>6} {'rise_ns':>8} {'fall_ns':>8} {'skew_ns':>8} "

@@ -38,9 +38,23 @@ def point(config, bench, corner, out, at=(), extra=()):
     output = done.stdout + done.stderr
     Path(out).mkdir(parents=True, exist_ok=True)
     (Path(out) / "sim.log").write_text(output)
-    if done.returncode:
+    if done.returncode and not rows_missed_only(output, bench, corner):
         raise PointError(f"signoff sim exited with {done.returncode}: {output.strip()[-300:]}")
     return figures(output, bench, corner)
+
+
+def rows_missed_only(output, bench, corner):
+    """True when signoff sim failed only because it judged a row missed at this point: it printed
+    the bench's result line, its row verdicts and its closing line, and nothing else. A sweep
+    tabulates and judges such a point itself."""
+    head = re.compile(rf"{re.escape(bench)} {re.escape(corner)}(?: [\w.=]+)*: ")
+    verdict = re.compile(r"row \w+, (met|missed)(?: on the schematic)?: ")
+    lines = [line for line in output.splitlines() if line.strip()]
+    others = [line for line in lines
+              if not (head.match(line) or verdict.match(line) or line.startswith("Not a sign-off."))]
+    missed = [line for line in lines if re.match(r"row \w+, missed", line)]
+    results = [line for line in lines if head.match(line)]
+    return len(results) == 1 and bool(missed) and not others
 
 
 def table(path, lines, failed):

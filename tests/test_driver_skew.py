@@ -64,3 +64,11 @@ def test_a_failed_simulation_fails(monkeypatch, tmp_path):
     found, reason = driver_skew.run("signoff/bitrim.toml", ("tt", 27, 1.2), tmp_path)
     assert found is None
     assert "exited with 1" in reason
+
+
+def test_each_point_is_run_at_the_vrefl_given(monkeypatch, tmp_path):
+    settings = []
+    monkeypatch.setattr(driver_skew, "point", lambda config, bench, corner, out, at: settings.append(at) or figures(0.0))
+    driver_skew.run("signoff/bitrim.toml", ("tt", 27, 1.2), tmp_path, 0.3)
+    driver_skew.run("signoff/bitrim.toml", ("tt", 27, 1.2), tmp_path)
+    assert settings == [("temp=27", "vdd=1.2", "vrefl=0.3"), ("temp=27", "vdd=1.2", "vrefl=0")]

@@ -44,3 +44,21 @@ def test_garbled_figure_fails():
         sweep.figures("ota_loop tt: gain_db=4x6.9\n", "ota_loop", "tt")
     with pytest.raises(sweep.PointError, match="no figure"):
         sweep.figures("ota_loop tt: \n", "ota_loop", "tt")
+
+
+MISSED = """driver_edges ss_cold temp=0.0 vdd=1.32 vrefl=0.0: skew_ns=0.10828, ron_up_ohm=347.86
+row edge_skew_window, missed: 0.1082751 ns (at least -0.1, at most 0.1) at ss_cold temp=0.0 vdd=1.32 vrefl=0.0
+Not a sign-off. Configured netlists; runs in build/x/spec
+"""
+
+
+def test_a_point_that_only_misses_a_row_keeps_its_figures():
+    assert sweep.rows_missed_only(MISSED, "driver_edges", "ss_cold")
+    assert sweep.figures(MISSED, "driver_edges", "ss_cold")["skew_ns"] == 0.10828
+
+
+def test_a_failure_that_is_not_a_missed_row_stands():
+    assert not sweep.rows_missed_only(MISSED + "error: the transient stopped at 1e-7 s\n", "driver_edges", "ss_cold")
+    assert not sweep.rows_missed_only(MISSED.replace("missed", "met"), "driver_edges", "ss_cold")
+    assert not sweep.rows_missed_only("\n".join(MISSED.splitlines()[1:]), "driver_edges", "ss_cold")
+    assert not sweep.rows_missed_only(MISSED, "driver_edges", "tt")

@@ -10,19 +10,19 @@ T {Master at small sizes. d is stable for half a period
 on either side of the falling edge, so its speed is free.} 440 260 0 0 0.2 0.2 {}
 T {Master keeper at minimum. It only holds master_b
 while clk is low.} 840 260 0 0 0.2 0.2 {}
-T {Slave input 3.3 um PMOS and 1.1 um NMOS to drive
-the qb stage. Their ratio trims the driver's rise
-minus fall delay, by about 9 ps for 0.1 um of PMOS.} 1040 260 0 0 0.2 0.2 {}
+T {Slave input 3.8 um PMOS and 1.1 um NMOS to drive
+the qb stage. Their ratio centres the driver's rise minus
+fall delay between vrefl 0 and 0.3 V: a wider PMOS lowers
+it, by about 4 to 6 ps for 0.1 um at ss_cold.} 1040 260 0 0 0.2 0.2 {}
 T {Slave inverter, keeper and q at minimum.
 They are off the qb path.} 1240 260 0 0 0.2 0.2 {}
 T {qb stage for about 150 fF of driver gate. The 11 um NMOS
 takes qb to ground fast, because the driver's 0.6 V
 pull-up conducts only within about 0.15 V of ground.
-The 6 um PMOS takes qb high fast enough that a pull-down
-source at vrefl 0.3 V, which turns on near 0.8 V, delays
-the fall little more than at vrefl 0. A wider PMOS also
-lowers the fall delay at every vrefl, so the skew is
-centred by the slave input's ratio.} 1840 260 0 0 0.2 0.2 {}
+The 6 um PMOS takes qb high fast, because with vrefl at
+0.3 V the driver's pull-down turns on only near 0.8 V.
+From vrefl 0 to 0.3 V the skew at ss_cold moves by
+0.33 ns with a 2.8 um PMOS and by 0.15 ns with 6 um.} 1840 260 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -300 0 0 {name=p1 lab=vddd}
 C {iopin.sym} -200 -270 0 0 {name=p2 lab=vss}
 C {ipin.sym} -200 -240 0 0 {name=p3 lab=clk}
@@ -99,12 +99,12 @@ C {lab_pin.sym} 920 130 0 1 {name=p59 lab=master_keep_n}
 C {lab_pin.sym} 880 160 0 0 {name=p60 lab=master}
 C {lab_pin.sym} 920 160 0 1 {name=p61 lab=vss}
 C {lab_pin.sym} 920 190 0 1 {name=p62 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -260 0 0 {name=M15 l=0.13u w=3.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -260 0 0 {name=M15 l=0.13u w=3.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 -290 0 1 {name=p63 lab=vddd}
 C {lab_pin.sym} 1120 -260 0 1 {name=p64 lab=vddd}
 C {lab_pin.sym} 1120 -230 0 1 {name=p65 lab=slave_in_p}
 C {lab_pin.sym} 1080 -260 0 0 {name=p66 lab=master_b}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -140 0 0 {name=M16 l=0.13u w=3.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -140 0 0 {name=M16 l=0.13u w=3.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 -170 0 1 {name=p67 lab=slave_in_p}
 C {lab_pin.sym} 1120 -140 0 1 {name=p68 lab=vddd}
 C {lab_pin.sym} 1120 -110 0 1 {name=p69 lab=slave}
