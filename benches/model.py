@@ -21,14 +21,16 @@ SPEC.loader.exec_module(BENCH)
 
 RUN, HEADER, NETLIST = BENCH.RUN, BENCH.HEADER, BENCH.NETLIST
 VDD, TEMP, RAIL = BENCH.CORNER_VDD, BENCH.CORNER_TEMP, BENCH.RAIL
+VREFL, LSB = BENCH.VREFL, BENCH.LSB
+MIDDLE = (VREFL + RAIL) / 2
 AGREEMENT_CODES = (40, 96, 128, 160, 216)
 BUFFER_CODES = (24, 64, 128, 192, 232)
 HARMONICS = model.CODES - 1
 
 # FILTER
 # The ladder is fed through the driver's mean on-resistance and loaded by the OTA and its bias
-# in unity gain with 20 pF, at the level of code 128. The sweep lands on the stream period's
-# harmonics, 31.25 kHz apart.
+# in unity gain with 20 pF, at the level of code 128 in the window. The sweep lands on the
+# stream period's harmonics, 31.25 kHz apart.
 BUFFERED_LADDER = """
 vdda vdda 0 {{vdd}}
 vin source 0 dc {level:.9f} ac 1
@@ -71,11 +73,12 @@ def run(name, text):
 
 
 def body(path):
-    """A project deck without its title and end lines, its project includes read in."""
+    """A project deck without its title and end lines, its project includes read in, and set to
+    this run's vrefl after its own default."""
     lines = BENCH.inline(path).strip().splitlines()[1:]
     while lines and lines[-1].strip().lower() in ("", ".end"):
         lines.pop()
-    return "\n".join(lines)
+    return "\n".join([*lines, f".param vrefl={VREFL}"])
 
 
 def figure(log, name):
@@ -97,7 +100,7 @@ def filter_response(source_ohm):
     """The ladder's and the OTA's transfer at the stream harmonics, and the ladder's input
     resistance."""
     frequencies = model.harmonics(HARMONICS)
-    run("filter", FILTER.format(level=RAIL / 2, source_ohm=source_ohm, count=HARMONICS,
+    run("filter", FILTER.format(level=MIDDLE, source_ohm=source_ohm, count=HARMONICS,
                                 first=frequencies[0], last=frequencies[-1], table="filter.txt"))
     swept, ladder, output, current = ac_table(RUN / "filter.txt", HARMONICS)
     if not np.allclose(swept, frequencies, rtol=1e-6):
@@ -128,19 +131,19 @@ def main():
     levels, drops, offsets = [], [], []
     for code in BUFFER_CODES:
         drop, offset = BENCH.buffer(code, 0, VDD, TEMP)
-        levels.append(RAIL * code / model.CODES)
+        levels.append(VREFL + LSB * code)
         drops.append(drop)
         offsets.append(offset)
 
     blocks = model.Blocks(RAIL, rise_s, fall_s, up_ohm, down_ohm, ladder_ohm, levels, drops, offsets,
-                          ladder_transfer, ota_transfer)
+                          ladder_transfer, ota_transfer, vrefl=VREFL)
 
     # MODEL
     word, inl, inl_code = model.inl_lsb(blocks)
     ripple, ripple_code = model.worst_ripple(blocks.transfer)
 
     # NOISE
-    noise_log = run("noise", NOISE.format(level=RAIL / 2, source_ohm=source_ohm))
+    noise_log = run("noise", NOISE.format(level=MIDDLE, source_ohm=source_ohm))
     total, sources = noise_sources(noise_log)
     share = model.noise_share(sources, rhigh_sources(sources))
     ladder_share = model.noise_share(sources, {name for name in rhigh_sources(sources) if name.startswith("n.xlad.")})
@@ -152,8 +155,8 @@ def main():
     for code in AGREEMENT_CODES:
         chain = BENCH.read(code, 0, VDD, TEMP)
         predicted = model.output_v(code, 0, blocks)
-        differences.append(((predicted - chain) / (RAIL / model.CODES), code))
-        chain_errors[code] = (chain - RAIL * code / model.CODES) / (RAIL / model.CODES)
+        differences.append(((predicted - chain) / LSB, code))
+        chain_errors[code] = BENCH.error_lsb(chain, code)
         print(f"chain_{code}_lsb = {chain_errors[code]:.4f}")
         print(f"model_{code}_lsb = {model.error_lsb(code, 0, blocks):.4f}")
     agreement, agreement_code = max(differences, key=lambda item: abs(item[0]))
@@ -163,6 +166,7 @@ def main():
     level, coefficients = model.drive_coefficients(ripple_code, 0, HARMONICS)
     (RUN / "model_curves.json").write_text(json.dumps({
         "corner": os.environ.get("SIGNOFF_CORNER", ""),
+        "vrefl": VREFL,
         "codes": codes,
         "trim_code": word,
         "error_trimmed_lsb": [model.error_lsb(code, word, blocks) for code in codes],

@@ -69,8 +69,8 @@ def harmonics(count=CODES - 1, clock_hz=CLOCK_HZ):
 
 
 def drive_coefficients(code, trim_word, count=CODES - 1):
-    """Fourier coefficients of the drive as a share of the rail, each bit held for one clock:
-    the DC level and the complex amplitudes of harmonics 1 to `count`."""
+    """Fourier coefficients of the drive as a share of its swing from vrefl to the rail, each bit
+    held for one clock: the DC level and the complex amplitudes of harmonics 1 to `count`."""
     bits = stream(code, trim_word, CODES).astype(float)
     n = np.arange(1, count + 1)
     k = np.arange(CODES)
@@ -88,7 +88,9 @@ def periodic_waveform(level, coefficients, transfer, points=4 * CODES):
 
 
 def ripple_lsb(code, trim_word, transfer):
-    """Peak-to-peak ripple at the output over one stream period, in LSB."""
+    """Peak-to-peak ripple at the output over one stream period, in LSB of the window. The drive
+    swings the whole window, so the ripple in volts scales with the span as the LSB does, and
+    the figure is the same at any vrefl for the same transfer."""
     level, coefficients = drive_coefficients(code, trim_word, len(transfer))
     wave = periodic_waveform(level, coefficients, transfer)
     return float((wave.max() - wave.min()) * CODES)
@@ -104,31 +106,31 @@ def worst_ripple(transfer, codes=range(32, 225), trim_word=0):
 
 # CODE-DEPENDENT ERROR
 
-def edge_error_v(code, trim_word, rise_s, fall_s, rail, clock_s=1 / CLOCK_HZ):
+def edge_error_v(code, trim_word, rise_s, fall_s, span, clock_s=1 / CLOCK_HZ):
     """A rising output edge later than a falling one shortens every high pulse by the
-    difference, so the level falls by it times the pulses in a period."""
+    difference, so the level falls by the span times it times the pulses in a period."""
     pulses = transitions(code, trim_word) / 2
-    return -rail * (rise_s - fall_s) * pulses / (CODES * clock_s)
+    return -span * (rise_s - fall_s) * pulses / (CODES * clock_s)
 
 
-def resistance_error_v(code, trim_word, up_ohm, down_ohm, ladder_ohm, rail):
-    """The ladder's first resistor draws rail times d(1 - d) over its resistance on average
+def resistance_error_v(code, trim_word, up_ohm, down_ohm, ladder_ohm, span):
+    """The ladder's first resistor draws the span times d(1 - d) over its resistance on average
     through the pull-up while the stream is high, and returns it through the pull-down while
     it is low, so the drive's average falls by the difference of their drops."""
     duty = effective(code, trim_word) / CODES
-    return -(up_ohm - down_ohm) * rail * duty * (1 - duty) / ladder_ohm
+    return -(up_ohm - down_ohm) * span * duty * (1 - duty) / ladder_ohm
 
 
 # CHAIN
 
 class Blocks:
-    """Block figures at one corner: the rail, the driver's edges and resistances, the ladder's
-    input resistance, the buffer's offset and the ladder's drop against level, and the ladder's
-    and OTA's transfer at the stream harmonics."""
+    """Block figures at one corner: the rail and vrefl, the driver's edges and resistances, the
+    ladder's input resistance, the buffer's offset and the ladder's drop against level, and the
+    ladder's and OTA's transfer at the stream harmonics."""
 
     def __init__(self, rail, rise_s, fall_s, up_ohm, down_ohm, ladder_ohm, levels, drops, offsets,
-                 ladder_transfer, ota_transfer):
-        self.rail = rail
+                 ladder_transfer, ota_transfer, vrefl=0.0):
+        self.rail, self.vrefl = rail, vrefl
         self.rise_s, self.fall_s = rise_s, fall_s
         self.up_ohm, self.down_ohm, self.ladder_ohm = up_ohm, down_ohm, ladder_ohm
         self.levels = np.asarray(levels, dtype=float)
@@ -139,6 +141,8 @@ class Blocks:
         values = [rail, rise_s, fall_s, up_ohm, down_ohm, ladder_ohm]
         if not all(math.isfinite(value) for value in values) or min(rail, up_ohm, down_ohm, ladder_ohm) <= 0:
             raise ModelError("a block figure is missing, not finite or not positive")
+        if not 0 <= vrefl < rail:
+            raise ModelError(f"vrefl {vrefl} V is not from 0 V to below the rail {rail} V")
         if len(self.levels) < 2 or not (len(self.levels) == len(self.drops) == len(self.offsets)):
             raise ModelError("the buffer needs its drop and offset at two levels or more")
         if np.any(np.diff(self.levels) <= 0):
@@ -147,38 +151,43 @@ class Blocks:
             raise ModelError("the ladder's and OTA's transfers must cover the same harmonics")
 
     @property
+    def span(self):
+        return self.rail - self.vrefl
+
+    @property
     def transfer(self):
         return self.ladder_transfer * self.ota_transfer
 
 
 def output_v(code, trim_word, blocks):
-    """The settled output: the code's share of the rail, moved by the driver's edges and
-    resistances, less the ladder's drop, plus the buffer's offset at that level."""
-    level = blocks.rail * effective(code, trim_word) / CODES
-    drive = (level + edge_error_v(code, trim_word, blocks.rise_s, blocks.fall_s, blocks.rail)
+    """The settled output: vrefl plus the code's share of the span, moved by the driver's edges
+    and resistances, less the ladder's drop, plus the buffer's offset at that level."""
+    level = blocks.vrefl + blocks.span * effective(code, trim_word) / CODES
+    drive = (level + edge_error_v(code, trim_word, blocks.rise_s, blocks.fall_s, blocks.span)
              + resistance_error_v(code, trim_word, blocks.up_ohm, blocks.down_ohm, blocks.ladder_ohm,
-                                  blocks.rail))
+                                  blocks.span))
     drop = np.interp(drive, blocks.levels, blocks.drops)
     offset = np.interp(drive, blocks.levels, blocks.offsets)
     return float(drive - drop + offset)
 
 
 def error_lsb(code, trim_word, blocks):
-    """Output error against the code's ideal level, in LSB."""
-    return (output_v(code, trim_word, blocks) - blocks.rail * code / CODES) / (blocks.rail / CODES)
+    """Output error against the code's ideal level, in LSB of the window."""
+    return trim.error_lsb(output_v(code, trim_word, blocks), code, blocks.rail, blocks.vrefl)
 
 
 # TRIM AND LINEARITY
 
 def trim_word(blocks):
-    """The product trim routine's word, from the model's own readings at code 128."""
+    """The product trim routine's word, from the model's own readings at code 128 in its window."""
     tester = "\n".join([
         f"rail volts={blocks.rail:.9g}",
+        f"vrefl volts={blocks.vrefl:.9g}",
         f"reading code={trim.TRIM_CODE} trim=0 volts={output_v(trim.TRIM_CODE, 0, blocks):.9f}",
         f"reading code={trim.TRIM_CODE} trim={trim.PROBE_TRIM} "
         f"volts={output_v(trim.TRIM_CODE, trim.PROBE_TRIM, blocks):.9f}",
     ])
-    return trim.trim_word(tester)
+    return trim.trim_word(tester, blocks.vrefl)
 
 
 def inl_lsb(blocks, codes=range(32, 225)):

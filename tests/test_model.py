@@ -7,6 +7,8 @@ from bitrim import model
 
 RAIL = 0.6
 LSB = RAIL / 256
+VREFL = 0.3
+WINDOW_LSB = (RAIL - VREFL) / 256
 
 
 def blocks(**changes):
@@ -157,6 +159,70 @@ def test_inl_names_the_worst_code_in_either_sign():
 def test_trim_outside_its_range_fails():
     with pytest.raises(model.trim.TrimError):
         model.trim_word(blocks(offsets=[30 * LSB, 30 * LSB]))
+
+
+# SECOND REFERENCE RAIL
+
+def test_ideal_blocks_sit_on_the_window_line():
+    window = blocks(vrefl=VREFL, levels=[VREFL, RAIL])
+    for code in range(32, 225):
+        assert model.output_v(code, 0, window) == pytest.approx(VREFL + WINDOW_LSB * code, abs=1e-12)
+        assert model.error_lsb(code, 0, window) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_edge_skew_scales_with_the_span():
+    # 1 ns late rise at mid-scale: 0.3 V * 128 ns / 32 us = 1.2 mV, the same as a 0 to 0.3 V
+    # rail, and -1.024 LSB of either window, as at vrefl 0 where it is 2.4 mV.
+    window = blocks(vrefl=VREFL, rise_s=1e-9)
+    narrow = blocks(rail=RAIL - VREFL, rise_s=1e-9)
+    full = blocks(rise_s=1e-9)
+    assert model.output_v(128, 0, window) - VREFL == pytest.approx(model.output_v(128, 0, narrow))
+    assert model.output_v(128, 0, window) - (VREFL + 128 * WINDOW_LSB) == pytest.approx(-1.2e-3)
+    for chain in (window, narrow, full):
+        assert model.error_lsb(128, 0, chain) == pytest.approx(-1.024)
+
+
+def test_resistance_error_scales_with_the_span():
+    # Mid-scale: 0.3 V * 0.25 / 1 MOhm = 75 nA through 1 kOhm more on the pull-up.
+    window = blocks(vrefl=VREFL, up_ohm=2e3)
+    assert model.output_v(128, 0, window) - (VREFL + 128 * WINDOW_LSB) == pytest.approx(-75e-6)
+    assert model.error_lsb(128, 0, window) == pytest.approx(-0.064)
+    assert model.error_lsb(128, 0, blocks(up_ohm=2e3)) == pytest.approx(-0.064)
+
+
+def test_fixed_offset_doubles_in_the_window():
+    offset = dict(offsets=[LSB, LSB])
+    assert model.error_lsb(128, 0, blocks(**offset)) == pytest.approx(1.0)
+    assert model.error_lsb(128, 0, blocks(vrefl=VREFL, **offset)) == pytest.approx(2.0)
+
+
+def test_drop_follows_the_level_in_the_window():
+    window = blocks(vrefl=VREFL, levels=[VREFL, RAIL], drops=[0.0, 2 * WINDOW_LSB])
+    assert model.error_lsb(128, 0, window) == pytest.approx(-1.0)
+    assert model.error_lsb(0, 0, window) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_ripple_is_the_same_in_lsb_of_any_window():
+    # The drive swings the span, so a 0.3 V window halves the ripple in volts and the LSB alike.
+    transfer = 1 / (1 + 2j * np.pi * model.harmonics() * 20e-6)
+    level, coefficients = model.drive_coefficients(171, 0)
+    wave = model.periodic_waveform(level, coefficients, transfer)
+    ripple_v = (RAIL - VREFL) * (wave.max() - wave.min())
+    assert ripple_v / WINDOW_LSB == pytest.approx(model.ripple_lsb(171, 0, transfer))
+
+
+def test_trim_in_the_window():
+    window = blocks(vrefl=VREFL, levels=[VREFL, RAIL], offsets=[2.3 * WINDOW_LSB, 2.3 * WINDOW_LSB])
+    assert model.trim_word(window) == -2
+    word, error, _ = model.inl_lsb(window)
+    assert word == -2
+    assert error == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("vrefl", [-0.01, RAIL, 0.7, float("nan")])
+def test_vrefl_outside_the_window_fails(vrefl):
+    with pytest.raises(model.ModelError):
+        blocks(vrefl=vrefl)
 
 
 # NOISE
