@@ -61,10 +61,15 @@ flow:
 	flow/run.sh
 
 # RECORDED RUNS OUTSIDE CI
-.PHONY: driver-skew crossings stop-repro stop-trace reading-agreement schematic-run
+.PHONY: driver-skew crossings stop-repro stop-trace reading-agreement schematic-run window-model
 
 reading-agreement: all
 	python3 sweeps/reading_agreement.py doc/reading_agreement.txt
+
+# The model bench at vrefl 0.3 V and at vrefl 0, every corner, two runs at a time. The window's
+# curves are left in build/window_model/model for doc/plots.py.
+window-model: all
+	python3 sweeps/window_model.py doc/window_model.txt --runs build/window_model
 
 crossings: all
 	python3 sweeps/crossings.py doc/crossings.txt -j 4

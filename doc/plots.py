@@ -15,6 +15,7 @@ import numpy as np  # noqa: E402
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 SIZE = (6.4, 3.4)
+RAIL = 0.6
 
 
 class PlotError(RuntimeError):
@@ -53,22 +54,45 @@ def save(figure, path):
 
 
 def transfer_and_inl(run, out):
+    draw_transfer_and_inl(run, out / "transfer_inl.png")
+
+
+def window_transfer_and_inl(window, out):
+    draw_transfer_and_inl(window, out / "window_transfer_inl.png")
+
+
+def draw_transfer_and_inl(run, path):
+    models = {corner: curves(run, corner) for corner in CORNERS}
+    vrefl = window_bottom(models)
     figure, (transfer, inl) = plt.subplots(1, 2, figsize=SIZE)
-    for corner in CORNERS:
-        model = curves(run, corner)
+    for corner, model in models.items():
         codes = np.array(model["codes"])
         error = np.array(model["error_trimmed_lsb"])
-        transfer.plot(codes, 0.6 * (codes + error) / 256, color=COLOURS[corner], label=corner)
+        transfer.plot(codes, vrefl + (RAIL - vrefl) * (codes + error) / 256, color=COLOURS[corner], label=corner)
         inl.plot(codes, error, color=COLOURS[corner], label=f"{corner}, trim {model['trim_code']}")
         # Chain readings are untrimmed, so they sit on the curves where the trim word is 0.
         chain = model["chain"]
         inl.plot([int(code) for code in chain], list(chain.values()), "o", color=COLOURS[corner], markersize=3)
-    transfer.set(xlabel="code", ylabel="output (V)", title="Transfer after trim (model)")
-    inl.set(xlabel="code", ylabel="error (LSB)", title="INL after trim (model, dots chain)", ylim=(-1, 1))
+    title = f"Transfer, vrefl {vrefl:g} V (model)" if vrefl else "Transfer after trim (model)"
+    transfer.set(xlabel="code", ylabel="output (V)")
+    transfer.set_title(title, fontsize=10)
+    inl.set(xlabel="code", ylabel="error (LSB of the window)" if vrefl else "error (LSB)", ylim=(-1, 1))
+    inl.set_title("INL after trim (model, dots chain)", fontsize=10)
     inl.axhline(0, color="grey", linewidth=0.5)
     inl.legend(fontsize=7)
     transfer.legend(fontsize=7)
-    save(figure, out / "transfer_inl.png")
+    save(figure, path)
+
+
+def window_bottom(models):
+    """The one vrefl that every corner's curves were made at."""
+    try:
+        found = {float(model["vrefl"]) for model in models.values()}
+    except (KeyError, TypeError, ValueError) as error:
+        raise PlotError(f"the model curves hold no vrefl: {error!r}") from None
+    if len(found) != 1 or not 0 <= min(found) < RAIL:
+        raise PlotError(f"the corners' curves are at vrefl {sorted(found)}, not one vrefl below the rail")
+    return found.pop()
 
 
 def ripple(run, out):
@@ -179,9 +203,11 @@ def bode(run, out):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", nargs="?", default="build/signoff/bitrim/spec", help="spec run folder")
+    parser.add_argument("--window", default="build/window_model", help="window-model run folder")
     parser.add_argument("--out", default="doc", help="folder for the PNG files")
     parser.add_argument("--spectrum", metavar="JSON",
                         help="draw only spectrum.png, from one model_curves.json of a model bench run")
+    parser.add_argument("--window-only", action="store_true", help="draw only window_transfer_inl.png")
     arguments = parser.parse_args()
     run, out = Path(arguments.run), Path(arguments.out)
     try:
@@ -190,8 +216,10 @@ def main():
             model = curves_file(path)
             spectrum(model, model.get("corner", ""), out / "spectrum.png", path)
             return 0
-        for plot in (transfer_and_inl, ripple, step, bode):
-            plot(run, out)
+        if not arguments.window_only:
+            for plot in (transfer_and_inl, ripple, step, bode):
+                plot(run, out)
+        window_transfer_and_inl(Path(arguments.window), out)
     except PlotError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

@@ -109,3 +109,63 @@ def test_ripple_draws_the_worst_corners_spectrum(peaks, worst, tmp_path, monkeyp
 def test_frequency_labels():
     assert plots.hertz(31250.0) == "31.25 kHz"
     assert plots.hertz(5.34375e6) == "5.344 MHz"
+
+
+# WINDOW
+
+def window_curves(vrefl=0.3):
+    codes = list(range(32, 225))
+    return {"corner": "tt", "vrefl": vrefl, "codes": codes, "trim_code": -1,
+            "error_trimmed_lsb": [0.1 * (code - 128) / 96 for code in codes], "chain": {"40": 0.05, "128": 0.1}}
+
+
+def write_corners(run, changes=None):
+    for corner in plots.CORNERS:
+        folder = run / "model" / corner
+        folder.mkdir(parents=True)
+        curves = window_curves()
+        if changes and corner in changes:
+            changes[corner](curves)
+        (folder / "model_curves.json").write_text(json.dumps(curves))
+
+
+def test_window_transfer_and_inl(tmp_path):
+    write_corners(tmp_path)
+    plots.window_transfer_and_inl(tmp_path, tmp_path)
+    assert (tmp_path / "window_transfer_inl.png").stat().st_size > 0
+    assert plots.window_bottom({corner: window_curves() for corner in plots.CORNERS}) == 0.3
+
+
+@pytest.mark.parametrize("change", [
+    lambda curves: curves.pop("vrefl"),
+    lambda curves: curves.__setitem__("vrefl", 0.0),
+    lambda curves: curves.__setitem__("vrefl", "abc"),
+])
+def test_window_curves_at_mixed_or_no_vrefl_fail(change, tmp_path):
+    write_corners(tmp_path, {"ss_cold": change})
+    with pytest.raises(plots.PlotError):
+        plots.window_transfer_and_inl(tmp_path, tmp_path)
+
+
+def test_window_corner_missing_fails(tmp_path):
+    write_corners(tmp_path)
+    (tmp_path / "model" / "ff_hot" / "model_curves.json").unlink()
+    with pytest.raises(plots.PlotError):
+        plots.window_transfer_and_inl(tmp_path, tmp_path)
+    assert not (tmp_path / "window_transfer_inl.png").exists()
+
+
+def test_window_at_the_rail_fails():
+    with pytest.raises(plots.PlotError):
+        plots.window_bottom({corner: window_curves(0.6) for corner in plots.CORNERS})
+
+
+def test_window_only_from_its_folder(tmp_path, monkeypatch):
+    write_corners(tmp_path / "window")
+    monkeypatch.setattr(sys, "argv", ["plots.py", "--window-only", "--window", str(tmp_path / "window"),
+                                      "--out", str(tmp_path)])
+    assert plots.main() == 0
+    assert [path.name for path in tmp_path.glob("*.png")] == ["window_transfer_inl.png"]
+    monkeypatch.setattr(sys, "argv", ["plots.py", "--window-only", "--window", str(tmp_path / "none"),
+                                      "--out", str(tmp_path)])
+    assert plots.main() == 1
