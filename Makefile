@@ -134,10 +134,23 @@ $(error CODE=$(CODE) is not a whole number from 0 to 255)
 endif
 endif
 
+# The second reference rail, 0 V to 0.3 V, as a plain decimal number. A quote would end the
+# Python argument below, so it is refused first.
+VREFL ?= 0
+VREFL_ERROR := VREFL=$(VREFL) is not a decimal number from 0 V to 0.3 V
+ifneq ($(filter run,$(MAKECMDGOALS)),)
+ifneq ($(findstring ',$(VREFL)),)
+$(error $(VREFL_ERROR))
+endif
+ifneq ($(shell python3 -c 'import re, sys; v = sys.argv[1]; print(int(bool(re.fullmatch(r"[0-9]*\.?[0-9]+", v)) and float(v) <= 0.3))' '$(VREFL)'),1)
+$(error $(VREFL_ERROR))
+endif
+endif
+
 .PHONY: run
 
 run: all
-	signoff sim signoff/bitrim.toml dc --corner tt --at code=$(CODE) --out build/run
+	signoff sim signoff/bitrim.toml dc --corner tt --at code=$(CODE) --at vrefl=$(VREFL) --out build/run
 
 # LAYOUT
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

@@ -36,9 +36,10 @@ Findings on the plan
      - Edge asymmetry of at most 0.1 ns, changing by at most 0.05 ns from 27 C and 1.2 V to any
        end. OTA gain, offset drift and gate current are budgeted, and the new sum is 0.92 LSB.
      - ``make driver-skew`` over 0, 27 and 70 C and 1.08, 1.2 and 1.32 V at tt, ss, ff, sf and
-       fs, on the extracted flip-flop and driver: at most 0.0979 ns (ss, 0 C, 1.32 V) and a
-       change of at most -0.0497 ns (ss, 70 C, 1.08 V), after the repairs of DR12 and DR23. Locked rows ``function`` and
-       ``trim_error`` cover the effect on the output.
+       fs, on the extracted flip-flop and driver: at most 0.0975 ns (ss, 0 C, 1.32 V) and a
+       change of at most -0.0519 ns (ss, 70 C, 1.08 V) with vrefl at vss, over the 0.05 ns budget
+       by 1.9 ps since the driver was resized for the second rail (DR14), and open in the pending
+       list. Locked rows ``function`` and ``trim_error`` cover the effect on the output.
    * - DR3
      - Settled-start benches at ss_cold that hold reset for 8 clocks read -0.28 to -0.95 LSB of
        dc error and 0.45 to 0.57 LSB of ripple, from lost pulses and the slow ladder mode (23 us

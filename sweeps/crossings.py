@@ -12,13 +12,14 @@ SKEWED = ("sf", "fs")
 
 # bench, corners, settings, figures to tabulate
 RUNS = [
-    ("driver_edges", CROSSINGS + SKEWED, [(), ("vrefl=0.3",)],
+    # vrefl is given at both ends, because signoff sim runs a bench at its rows' settings when none is given.
+    ("driver_edges", CROSSINGS + SKEWED, [("vrefl=0",), ("vrefl=0.3",)],
      ("rise_ns", "fall_ns", "skew_ns", "ron_up_ohm", "ron_down_ohm")),
     ("ota_loop", CROSSINGS, [("vin=0.075",), ("vin=0.3",), ("vin=0.525",), ("vin=0.3375",), ("vin=0.5625",)],
      ("gain_db", "pm_deg", "ugf_hz", "psrr_db", "offset_mv", "input_pa")),
     # The start-up row holds at 0 C and 70 C, and the bench prints one line for each temperature given.
     ("startup", CROSSINGS, [("temp=0",), ("temp=70",)], ("started", "start_us", "ramp_start_us", "bias_ua")),
-    ("ripple", CROSSINGS, [("code=129",), ("code=129", "vrefl=0.3")], ("ripple_lsb",)),
+    ("ripple", CROSSINGS, [("code=129", "vrefl=0"), ("code=129", "vrefl=0.3")], ("ripple_lsb",)),
 ]
 
 

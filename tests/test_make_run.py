@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).parents[1]
-RUN_LINE = "signoff sim signoff/bitrim.toml dc --corner tt --at code={code} --out build/run"
+RUN_LINE = "signoff sim signoff/bitrim.toml dc --corner tt --at code={code} --at vrefl={vrefl} --out build/run"
 
 
 def make(*arguments):
@@ -15,7 +15,7 @@ def make(*arguments):
     if shutil.which("make") is None:
         pytest.fail("make is not installed")
     environment = {name: value for name, value in os.environ.items()
-                   if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "CODE")}
+                   if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "CODE", "VREFL")}
     return subprocess.run(["make", "-n", *arguments], cwd=ROOT, env=environment,
                           capture_output=True, text=True)
 
@@ -32,14 +32,29 @@ def test_run_refuses_code_before_anything(code):
 def test_run_takes_code_in_range(code):
     done = make("run", f"CODE={code}")
     assert done.returncode == 0, done.stderr
-    assert RUN_LINE.format(code=code) in done.stdout.splitlines()
+    assert RUN_LINE.format(code=code, vrefl=0) in done.stdout.splitlines()
 
 
 def test_run_defaults_to_code_128():
     done = make("run")
     assert done.returncode == 0, done.stderr
-    assert RUN_LINE.format(code=128) in done.stdout.splitlines()
+    assert RUN_LINE.format(code=128, vrefl=0) in done.stdout.splitlines()
 
 
 def test_other_targets_ignore_code():
     assert make("netlists", "CODE=300").returncode == 0
+
+
+@pytest.mark.parametrize("vrefl", ["0.31", "0.4", "1", "-0.1", "abc", "0.3.0", "", "'", "0.1 0.2", "1e-1", "nan"])
+def test_run_refuses_vrefl_outside_the_window(vrefl):
+    done = make("run", f"VREFL={vrefl}")
+    assert done.returncode != 0
+    assert f"VREFL={vrefl} is not a decimal number from 0 V to 0.3 V" in done.stderr
+    assert done.stdout == ""
+
+
+@pytest.mark.parametrize("vrefl", ["0", "0.3", ".15", "0.300"])
+def test_run_takes_vrefl_in_the_window(vrefl):
+    done = make("run", "CODE=40", f"VREFL={vrefl}")
+    assert done.returncode == 0, done.stderr
+    assert RUN_LINE.format(code=40, vrefl=vrefl) in done.stdout.splitlines()

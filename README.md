@@ -1,12 +1,12 @@
 # BITRIM
 
-BITRIM is a trimmed 8-bit programmable bias reference on IHP SG13G2. It sets one bias line at code/256 of a 0.6 V reference rail. The 8-bit code plus a signed 5-bit trim word drives a first-order pulse-density modulator, a transistor-level flip-flop retimes the stream, and an inverter on the rail drives a fourth-order passive RC ladder. A unity-gain two-stage Miller OTA, with a folded-cascode first stage and its own beta-multiplier bias, buffers the ladder output onto a 20 pF load. The DC gain from the rail to the ladder output is one, so the accuracy is set by the stream's edges, the driver's on-resistance and the OTA's offset, and the offset is trimmed out at code 128.
+BITRIM is a trimmed 8-bit programmable bias reference on IHP SG13G2. It sets one bias line at code/256 of the span between a second reference rail vrefl (0 V to 0.3 V, or vss) and a 0.6 V reference rail. The 8-bit code plus a signed 5-bit trim word drives a first-order pulse-density modulator, a transistor-level flip-flop retimes the stream, and an inverter between vrefl and the rail drives a fourth-order passive RC ladder. A unity-gain two-stage Miller OTA, with a folded-cascode first stage and its own beta-multiplier bias, buffers the ladder output onto a 20 pF load. The DC gain from the rail to the ladder output is one, so the accuracy is set by the stream's edges, the driver's on-resistance and the OTA's offset, and the offset is trimmed out at code 128.
 
 ```
 code[7:0] ─┐
 trim[4:0] ─┴─► modulator ──bit──► retime flip-flop ──qb──► driver ──► RC ladder ──► OTA ──► out (20 pF)
-               (SystemVerilog)    (vddd, falling edge)     (vrail)    (rhigh,      x1
-clk 8 MHz ─────────┴──────────────────────┘                           cap_cmim)    ▲
+               (SystemVerilog)    (vddd, falling edge)     (vrail,    (rhigh,      x1
+clk 8 MHz ─────────┴──────────────────────┘                vrefl)     cap_cmim)    ▲
                                                       beta-multiplier bias ──vbp───┘
 ```
 
@@ -83,7 +83,7 @@ The main job runs the whole chain at the typical corner at one code and prints t
 
     make run CODE=128
 
-A code that is not a whole number from 0 to 255 is refused before anything is built.
+`VREFL=0.3` raises the second reference rail (0 by default), and the error is then in LSB of the window. A code that is not a whole number from 0 to 255, or a vrefl that is not a decimal number from 0 V to 0.3 V, is refused before anything is built.
 
 The tests run the unit tests and then the sign-off of every configuration in `signoff/`:
 

@@ -91,7 +91,7 @@ Each entry is a failure met while building BITRIM, with its cause and the fix.
   1. One qb stage, 96 sizings (qb pull-up 3 to 8 um, pull-down 8 to 16 um, four slave input ratios, pull-down 8 or 11 um) at six corner, temperature and supply points: at best 0.118 ns of skew, with a drift of about 0.10 ns at vrefl 0.3 V on the whole sweep.
   2. A qb buffer of three inverters, the last one large and the first one a weak PMOS that tracks the pull-up's process, eight sizings on the whole sweep: the skew spread over both ends was at best 0.209 ns, which no centring fits into plus or minus 0.1 ns, and the drift at vrefl 0.3 V 0.063 to 0.125 ns.
   3. A pull-down of 16 to 33 um: its on-resistance fell to 68 Ohm but the drift at vrefl 0.3 V stayed 0.078 to 0.095 ns, since the fall waits for qb to cross the raised threshold, not for the device.
-  On the drawn cells seven more sizings of the slave input, qb pull-up and qb pull-down (`signoff sim` of driver_edges at eight points) all fell on one line at vrefl 0: the drift is -0.052 ns plus 0.3 times the amount by which the worst skew exceeds 0.0975 ns, so no sizing of the flip-flop holds both within budget at vrefl 0 either, and the chosen one keeps the skew. Both budgets stay open in `signoff/pending` with these figures. A pull-down whose gate drive does not fall with vrefl, for example a level shifter onto its own rail, is the change that could close them.
+  On the drawn cells 13 more sizings of the slave input (3.3 to 5.2 um), the qb pull-up (3 to 10 um), the qb pull-down (9 to 13 um) and the driver's pull-down (4 to 16 um), by `signoff sim` of driver_edges at eight points each, fell within about 2.5 ps of one line at vrefl 0: the drift is -0.052 ns plus 0.3 times the amount by which the worst skew exceeds 0.0975 ns. Only a narrower pull-down moved off it toward both budgets (6 um: 0.077 ns and -0.0555 ns), and that took the window's skew at ss_cold to -0.160 ns, past row `edge_skew_window`. The 3.2 um pull-down and 2.8 um qb pull-up before the second rail met both budgets at vrefl 0 by 0.2 ps and 0.3 ps. So no sizing of the flip-flop and driver holds both budgets at vrefl 0 together with the window's row, and the chosen one keeps the skew and the rows. Both budgets stay open in `signoff/pending` with these figures. A pull-down whose gate drive does not fall with vrefl, for example a level shifter onto its own rail, is the change that could close them.
 
 ## Simulation cost
 
