@@ -20,11 +20,18 @@ def make(*arguments):
                           capture_output=True, text=True)
 
 
-@pytest.mark.parametrize("code", ["300", "256", "abc", "-1", "12.5", "", "1e2", "+5", "007", "1 2", "%"])
-def test_run_refuses_code_before_anything(code):
-    done = make("run", f"CODE={code}")
+CODE_ERROR = "CODE={} is not a whole number from 0 to 255"
+VREFL_ERROR = "VREFL={} is not a decimal number from 0 V to 0.3 V"
+REFUSED = ([("CODE", value, CODE_ERROR) for value in ["300", "256", "abc", "-1", "12.5", "", "1e2", "+5", "007", "1 2", "%"]]
+           + [("VREFL", value, VREFL_ERROR) for value in ["0.31", "0.4", "1", "-0.1", "abc", "0.3.0", "", "'", "0.1 0.2",
+                                                         "1e-1", "nan"]])
+
+
+@pytest.mark.parametrize("name, value, message", REFUSED)
+def test_run_refuses_a_setting_before_anything(name, value, message):
+    done = make("run", f"{name}={value}")
     assert done.returncode != 0
-    assert f"CODE={code} is not a whole number from 0 to 255" in done.stderr
+    assert message.format(value) in done.stderr
     assert done.stdout == ""
 
 
@@ -43,14 +50,6 @@ def test_run_defaults_to_code_128():
 
 def test_other_targets_ignore_code():
     assert make("netlists", "CODE=300").returncode == 0
-
-
-@pytest.mark.parametrize("vrefl", ["0.31", "0.4", "1", "-0.1", "abc", "0.3.0", "", "'", "0.1 0.2", "1e-1", "nan"])
-def test_run_refuses_vrefl_outside_the_window(vrefl):
-    done = make("run", f"VREFL={vrefl}")
-    assert done.returncode != 0
-    assert f"VREFL={vrefl} is not a decimal number from 0 V to 0.3 V" in done.stderr
-    assert done.stdout == ""
 
 
 @pytest.mark.parametrize("vrefl", ["0", "0.3", ".15", "0.300"])
