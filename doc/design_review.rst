@@ -188,10 +188,13 @@ Findings on the chain
      - Serious
      - Each block's shortest bench runs once at each crossing, outside CI.
      - ``make crossings`` on all five drawn cells, recorded in the doc folder: driver skew from
-       -0.0529 ns (ff, 70 C, 1.08 V) to 0.0978 ns (ss, 0 C, 1.32 V); OTA gain at least 72.4 dB
-       and phase margin at least 76.5 degrees; the bias and OTA start at every crossing at 0 C
-       and 70 C, within 0.072 us from zero current; ripple at code 129 at most 0.273 LSB (ff,
-       70 C, 1.08 V). Every point ran and met its row. A run of the same sweep with the chain
+       -0.0569 ns (ff, 70 C, 1.08 V) to 0.0975 ns (ss, 0 C, 1.32 V) with vrefl at vss, and from
+       -0.132 ns (ff, 70 C, 1.08 V) to 0.049 ns with vrefl at 0.3 V; OTA gain at least 72.4 dB
+       and phase margin at least 76.5 degrees at 75 mV to 562.5 mV; the bias and OTA start at
+       every crossing at 0 C and 70 C, within 0.072 us from zero current; ripple at code 129 at
+       most 0.273 LSB (ff, 70 C, 1.08 V) at either end of vrefl. Every point ran, and every one
+       met its row but the driver's skew at vrefl 0.3 V at ff, 70 C, 1.08 V (-0.132 ns) and at
+       sf (-0.102 ns), against 0.1 ns (DR14). A run of the same sweep with the chain
        decks at a 50 fC charge tolerance had lost its ripple point at ss, 0 C and 1.32 V to a
        time step too small (DR11, DR25). The first run found the startup bench's
        zero-current hold lost at ss, 0 C and 1.32 V; the bench was mended (design notes) and
@@ -288,14 +291,16 @@ Findings on the drawn flip-flop, the simulation cost and the trim routine
        0.0996 ns against 0.1 ns.
      - Lesser
      - The flip-flop is drawn with its qb route to the driver's side in its own cell, and the
-       qb stage resized for the drawn cells (2.8 um pull-up, 11 um pull-down; design notes,
-       Driver and flip-flop). The locked row ``edge_skew`` of ``signoff/bitrim_retime.toml``
-       holds the skew through the drawn flip-flop and driver within 0.1 ns at every corner.
-     - ``signoff run signoff/bitrim_retime.toml`` (SIGNOFF PASS): -0.0053 ns at tt, 0.080 ns at
-       ss_cold, -0.025 ns at ff_hot. ``make driver-skew`` on both drawn cells: at most
-       0.0979 ns (ss, 0 C, 1.32 V) and a change of at most -0.0497 ns (ss, 70 C, 1.08 V).
-       ``make crossings`` on both drawn cells: skew from -0.0529 ns (ff, 70 C, 1.08 V) to
-       0.0978 ns (ss, 0 C, 1.32 V).
+       qb stage resized for the drawn cells (2.8 um pull-up, 11 um pull-down, and a 6 um
+       pull-up since the second rail, DR14; design notes, Driver and flip-flop). The locked
+       row ``edge_skew`` of ``signoff/bitrim_retime.toml`` holds the skew through the drawn
+       flip-flop and driver within 0.1 ns at every corner.
+     - ``signoff run signoff/bitrim_retime.toml`` (SIGNOFF PASS): -0.011 ns at tt, 0.061 ns at
+       ss_cold, -0.035 ns at ff_hot. ``make driver-skew`` on both drawn cells with vrefl at
+       vss: at most 0.0975 ns (ss, 0 C, 1.32 V) and a change of at most -0.0519 ns (ss, 70 C,
+       1.08 V); before the second rail the same run gave 0.0979 ns and -0.0497 ns. ``make
+       crossings`` on both drawn cells with vrefl at vss: skew from -0.0569 ns (ff, 70 C,
+       1.08 V) to 0.0975 ns (ss, 0 C, 1.32 V).
    * - DR25
      - Fewer time points at the flip-flop's edges could move the readings while edge times
        stay, since a reading averages the whole edge.
@@ -309,3 +314,68 @@ Findings on the drawn flip-flop, the simulation cost and the trim routine
      - ``make reading-agreement`` at the default tolerance, all five cells drawn: at most
        0.0044 LSB (ss_cold, code 40), against 0.05 LSB. The 269 trim readings of a clean-clone
        run, repeated at the default, stopped none, against 6 at 50 fC.
+
+Findings on the second reference rail
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 24 34
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and the recorded figure
+   * - DR14
+     - With its source at 0.3 V the 3.2 um pull-down turned on only when qb passed about
+       0.8 V: at ss_cold it gave 886 Ohm and -0.251 ns of skew, which moved 0.16 ns from the
+       trim point, and a bench timed at half the rail saw no falling edge.
+     - Serious
+     - The pull-down is 11 um with its source on the ``vrefl`` pin and its body on vss, the qb
+       stage's pull-up 6 um and the slave input's PMOS 3.8 um; the edge benches time the output
+       at the middle of its swing, start the first ladder node there and measure the pull-down
+       with its source at vrefl. The driver is redrawn with its edges mirrored as before.
+     - Row ``edge_skew_window`` (project row, vrefl 0.3 V) in the whole sign-off run:
+       -0.079 ns at tt, -0.081 ns at ss_cold and -0.076 ns at ff_hot. Locked row ``edge_skew`` (``signoff run signoff/bitrim_retime.toml``,
+       vrefl 0): -0.011 ns at tt, 0.061 ns at
+       ss_cold and -0.035 ns at ff_hot. ``make driver-skew`` at both ends on the drawn cells: at vrefl 0
+       at most 0.0975 ns and a change of -0.0519 ns, and at vrefl 0.3 V at most -0.164 ns (sf,
+       0 C, 1.08 V) and a change of -0.104 ns (ss, 70 C, 1.08 V), against 0.1 ns and 0.05 ns.
+       Not met over the whole sweep after three recorded attempts and 13 sizings of the drawn
+       cells (design notes, Driver and flip-flop), and open in the pending list. The pull-down
+       gives at most 205 Ohm at ss and 0 C with its source at 0.3 V. A planted layout fault,
+       the pull-down's source joined to its guard ring, is caught by LVS in
+       ``signoff/bitrim_driver.toml``.
+   * - DR15
+     - In LSB of a 0.3 V window every error fixed in volts doubles, and the after-trim budget
+       summed to 1.16 to 1.21 LSB.
+     - Serious
+     - The window's budget in volts with halved limits: OTA offset drift at most 2.5 uV/K,
+       input current at most 5 pA at 70 C through the ladder, PSRR at least 66 dB, edge drift
+       0.05 ns, and the window's 3-sigma change measured.
+     - Row ``window_function`` in the whole sign-off run: 0.158 LSB of the window at tt,
+       0.171 LSB at ss_cold and 0.190 LSB at ff_hot.
+       ``make window-mismatch``: the trimmed code 128 moves at most 0.297 LSB of the window to
+       the worst end, 3 sigma over 10 samples (ss_cold), and the terms in volts are 0.32 uV/K,
+       1.7 pA, 90.5 dB and 0.104 ns, the last over its limit; with rounding they sum to
+       0.65 LSB.
+   * - DR21
+     - A trim word found at vrefl 0 leaves 3.3 LSB of a 0.3 V window.
+     - Lesser
+     - The readings file states ``vrefl``, the routine takes the target's vrefl and works in
+       the window's LSB, and the datasheet says to trim at the window of use.
+     - ``tests/test_trim.py`` (unit tests of this revision, run in CI): a file at vrefl 0 for a
+       0.3 V target and the reverse are refused with their line named, and so are a missing,
+       doubled, garbled, out-of-range or above-rail vrefl line; known answers at 0.3 V catch a
+       doubled and a halved step and a flipped sign. The trim bench writes its own readings
+       with the run's vrefl.
+   * - DR24
+     - vrefl sinks a current that changes with the code, which moves the output through the
+       rail's source impedance.
+     - Lesser
+     - Every bench feeds vrefl through 300 Ohm, the datasheet's largest source impedance, and
+       the datasheet gives the current.
+     - Rows ``window_function`` and ``edge_skew_window`` run with 300 Ohm. ``make window-dc`` at
+       tt and vrefl 0.3 V: 0.10 uA at codes 32 and 224 and 0.31 uA at code 128, 30 uV and
+       93 uV across 300 Ohm.

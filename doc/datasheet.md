@@ -1,12 +1,12 @@
 # BITRIM datasheet
 
-BITRIM is a trimmed 8-bit programmable bias reference on IHP SG13G2. It sets one bias line to code/256 of a 0.6 V reference rail. An 8-bit code plus a signed 5-bit trim word drives a first-order pulse-density modulator, a transistor-level flip-flop retimes the stream on the falling clock edge, and an inverter on the rail drives a fourth-order passive RC ladder of rhigh resistors and MIM capacitors. A unity-gain two-stage Miller OTA with a folded-cascode first stage and its own beta-multiplier bias buffers the ladder onto a 20 pF load. The gain from the rail to the output is one, so the accuracy is set by the driver's edges and on-resistance and by the OTA's offset, and the offset is trimmed out at code 128.
+BITRIM is a trimmed 8-bit programmable bias reference on IHP SG13G2. It sets one bias line to code/256 of the span between a second reference rail vrefl, from 0 V to 0.3 V, and a 0.6 V reference rail. An 8-bit code plus a signed 5-bit trim word drives a first-order pulse-density modulator, a transistor-level flip-flop retimes the stream on the falling clock edge, and an inverter between vrefl and the rail drives a fourth-order passive RC ladder of rhigh resistors and MIM capacitors. A unity-gain two-stage Miller OTA with a folded-cascode first stage and its own beta-multiplier bias buffers the ladder onto a 20 pF load. The gain from the rail to the output is one, so the accuracy is set by the driver's edges and on-resistance and by the OTA's offset, and the offset is trimmed out at code 128.
 
 ```
 code[7:0] ─┐
 trim[4:0] ─┴─► modulator ──bit──► retime flip-flop ──qb──► driver ──► RC ladder ──► OTA ──► out (20 pF)
-               (SystemVerilog)    (vddd, falling edge)     (vrail)    (rhigh,      x1
-clk 8 MHz ─────────┴──────────────────────┘                           cap_cmim)    ▲
+               (SystemVerilog)    (vddd, falling edge)     (vrail,    (rhigh,      x1
+clk 8 MHz ─────────┴──────────────────────┘                vrefl)     cap_cmim)    ▲
                                                       beta-multiplier bias ──vbp───┘
 ```
 
@@ -17,12 +17,13 @@ clk 8 MHz ─────────┴─────────────�
 | vdda | supply | OTA and bias supply, 1.08 V to 1.32 V |
 | vddd | supply | modulator and flip-flop supply, 1.08 V to 1.32 V |
 | vrail | supply | reference rail, 0.6 V; it feeds the driver, so its accuracy is the output's |
+| vrefl | supply | second reference rail, the bottom of the span, 0 V to 0.3 V; tie to vss for code/256 of vrail. It sinks the driver's current, 0.10 uA at codes 32 and 224 and 0.31 uA at code 128 (tt, 0.3 V, `make window-dc`), so its source impedance must be at most 300 Ohm |
 | vss | ground | common ground |
 | clk | input | 8 MHz clock; the modulator steps on the rising edge and the flip-flop samples on the falling edge |
 | rst_n | input | modulator reset, active low; code and trim are loaded while it is held |
 | code[7:0] | input | output code, 0 to 255 |
 | trim[4:0] | input | trim word, two's complement, -16 to 15, added to the code and clamped to 0 to 255 |
-| out | output | bias level, code/256 of vrail, for up to 20 pF |
+| out | output | bias level, vrefl + (vrail - vrefl) code/256, for up to 20 pF |
 
 ## Operating conditions
 
@@ -30,48 +31,73 @@ clk 8 MHz ─────────┴─────────────�
 |---|---|---|---|---|
 | Supply vdda, vddd | 1.08 | 1.2 | 1.32 | V |
 | Rail vrail | | 0.6 | | V |
+| Second rail vrefl | 0 | | 0.3 | V |
+| Source impedance of vrefl | | | 300 | Ohm |
 | Temperature | 0 | 27 | 70 | C |
 | Clock | | 8 | | MHz |
 | Load capacitance | | 20 | | pF |
 
-The corners are tt (1.2 V, 27 C, typical devices), ss_cold (1.08 V, 0 C, slow MOS with the high-resistance, high-capacitance passives) and ff_hot (1.32 V, 70 C, fast MOS with the low-resistance, low-capacitance passives). 1 LSB is vrail/256, 2.34 mV.
+The corners are tt (1.2 V, 27 C, typical devices), ss_cold (1.08 V, 0 C, slow MOS with the high-resistance, high-capacitance passives) and ff_hot (1.32 V, 70 C, fast MOS with the low-resistance, low-capacitance passives). 1 LSB is (vrail - vrefl)/256: 2.34 mV with vrefl at vss and 1.17 mV in a 0.3 V window.
 
 ## Trim
 
-The trim word is found once, at code 128, 27 C and 1.2 V, from two readings: one at trim 0 and one at trim 8. The routine checks that trim 8 moved the output by 8 LSB within 10% and in the right direction, and then takes the word that brings code 128 nearest its ideal level. The trim then holds over supply and temperature.
+The trim word is found once, at code 128, 27 C and 1.2 V, from two readings: one at trim 0 and one at trim 8. The routine checks that trim 8 moved the output by 8 LSB within 10% and in the right direction, and then takes the word that brings code 128 nearest its ideal level. The trim then holds over supply and temperature, at the vrefl it was found at. A word found at vrefl 0 leaves about 3.3 LSB of a 0.3 V window (design review, DR21), so a part is trimmed at the window it will be used at: the tester's file states vrefl, and the routine refuses a file read more than 1 mV from the target's vrefl.
 
 ## Electrical characteristics
 
-Every figure comes from one `signoff run signoff/bitrim.toml` in a clean clone's `.ci/run` of this revision (SIGNOFF PASS; the whole `.ci/run` took 1428 s on 8 cores). Transistor figures simulate all five analog cells (flip-flop, driver, ladder, OTA and bias) from the netlists extracted from their drawn layouts; model figures come from `bitrim/model.py` fed by block benches of the same extracted cells at the same corner. Min and max are over tt, ss_cold and ff_hot, and typ is tt.
+Every figure comes from one `signoff run signoff/bitrim.toml` in a clean clone's `.ci/run` of this revision (SIGNOFF PASS; the whole `.ci/run` took 1255 s on 8 cores). Transistor figures simulate all five analog cells (flip-flop, driver, ladder, OTA and bias) from the netlists extracted from their drawn layouts; model figures come from `bitrim/model.py` fed by block benches of the same extracted cells at the same corner. Min and max are over tt, ss_cold and ff_hot, and typ is tt.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Output error, untrimmed | codes 40, 128, 216, tt | 0.011 | | 0.022 | LSB | extracted |
-| Output error after trim | codes 40, 128, 216 at each corner's own supply and temperature | -0.074 | 0.022 | 0.069 | LSB | extracted |
-| Error at code 128 after trim | 1.08 V and 1.32 V at 0 C and 70 C, 10 mismatch samples a corner | -0.515 | | 0.575 | LSB | extracted |
-| Change of trimmed code 128 to the worst supply and temperature end | 3 sigma over 10 mismatch samples | | | 0.138 | LSB | extracted |
-| Error at code 128 before trim | 3 sigma over 10 mismatch samples | -1.84 | | 1.54 | LSB | extracted |
-| INL after trim | codes 32 to 224 | | 0.020 | 0.088 | LSB | model |
-| Model against transistors | codes 40, 96, 128, 160, 216 | | 0.009 | 0.013 | LSB | model and extracted |
+| Output error, untrimmed | codes 40, 128, 216, tt | 0.021 | | 0.045 | LSB | extracted |
+| Output error after trim | codes 40, 128, 216 at each corner's own supply and temperature | -0.067 | 0.039 | 0.105 | LSB | extracted |
+| Error at code 128 after trim | 1.08 V and 1.32 V at 0 C and 70 C, 10 mismatch samples a corner | -0.530 | | 0.547 | LSB | extracted |
+| Change of trimmed code 128 to the worst supply and temperature end | 3 sigma over 10 mismatch samples | | | 0.141 | LSB | extracted |
+| Error at code 128 before trim | 3 sigma over 10 mismatch samples | -1.83 | | 1.57 | LSB | extracted |
+| INL after trim | codes 32 to 224 | | 0.013 | 0.088 | LSB | model |
+| Model against transistors | codes 40, 96, 128, 160, 216 | | 0.029 | 0.047 | LSB | model and extracted |
 | Ripple, peak to peak | codes 33, 129, 223 | 0.005 | 0.068 | 0.273 | LSB | extracted |
 | Ripple, peak to peak, worst code | codes 32 to 224 (worst code 171 at every corner) | 0.056 | 0.144 | 0.361 | LSB | model |
-| Ripple at the model's worst code | same codes, on transistors | 0.055 | 0.145 | 0.361 | LSB | extracted |
+| Ripple at the model's worst code | same codes, on transistors | 0.055 | 0.146 | 0.360 | LSB | extracted |
 | Settling to 1 LSB | code 32 to code 224 | 77 | 124 | 179 | us | extracted |
 | Output noise, estimate | settled at code 128, 1 Hz to the ladder's -3 dB frequency (4.7 kHz to 11 kHz) | 62.1 | 65.5 | 71.0 | uV rms | extracted, .noise |
 | Share of that noise power from rhigh resistors | same | 0.36 | 0.38 | 0.39 | | extracted, .noise |
 | OTA DC loop gain | 75, 300, 525 mV | 73.2 | | 100.7 | dB | extracted |
 | OTA phase margin | 20 pF, 75, 300, 525 mV | 75.8 | | 95.6 | deg | extracted |
-| OTA PSRR | DC, 75, 300, 525 mV | 88.0 | | | dB | extracted |
+| OTA PSRR | DC, 75 mV to 562.5 mV | 88.0 | | | dB | extracted |
 | Bias start time from zero current | supply up, 0 C and 70 C | 0.010 | | 0.071 | us | extracted |
-| Analog power (bias, OTA, driver, ladder) | code 128, tt | | 2.47 | | uW | extracted |
-| Retiming flip-flop power | code 128, tt | | 1.22 | | uW | extracted |
+| Analog power (bias, OTA, driver, ladder) | code 128, tt | | 2.49 | | uW | extracted |
+| Retiming flip-flop power | code 128, tt | | 1.39 | | uW | extracted |
 | Modulator power | 8 MHz, typical, from the flow's report | | 12.5 | | uW | routed netlist |
 | Modulator setup slack | slow corner, 5% derate | 96.8 | | | ns | routed netlist |
 | Modulator hold slack | fast corner, 5% derate | 0.131 | | | ns | routed netlist |
 | Routing and DRC violations of the modulator | routed layout | | | 0 | | routed layout |
-| Rise minus fall delay through the drawn flip-flop and driver into the first ladder section | tt, ss_cold, ff_hot (`signoff run` of bitrim_retime) | -0.025 | -0.005 | 0.080 | ns | extracted |
+| Rise minus fall delay through the drawn flip-flop and driver into the first ladder section | tt, ss_cold, ff_hot (`signoff run` of bitrim_retime) | -0.035 | -0.011 | 0.061 | ns | extracted |
 
 The output noise is an estimate, because ngspice has no periodic noise analysis: it is the `.noise` output of the ladder and buffer at the settled level, with the driver as a resistor of its mean on-resistance, integrated up to the ladder's corner. The rhigh units of the ladder give over a third of it. The modulator's DRC count leaves out the kit's global density rules, which judge a whole chip after fill, and the flow's own LVS step does not compare anything on this platform, so it is not counted.
+
+## Second reference rail
+
+With vrefl raised the driver swings from vrefl to vrail, so a bias can sit in a narrow window above ground with a finer step. Errors fixed in volts, such as the OTA's offset drift and input current, count twice as many LSB in a 0.3 V window, while the edge and resistance terms and the ripple scale with the span and stay the same in LSB. The figures below are in LSB of a 0.3 V window (1.17 mV), with vrefl fed through 300 Ohm. The first four rows come from the same sign-off run as the table above, and the others from the recorded runs they name, all on the extracted cells of this revision.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| Output error after trim | codes 40, 128, 216 at each corner's own supply and temperature (row `window_function`) | 0.158 | 0.158 | 0.190 | LSB | extracted |
+| OTA DC loop gain | 337.5 mV and 562.5 mV, codes 32 and 224 of the window | 91.3 | | 100.8 | dB | extracted |
+| OTA phase margin | 20 pF, 337.5 mV and 562.5 mV | 75.9 | | 95.0 | deg | extracted |
+| Rise minus fall delay, timed at the middle of the swing | driver_edges, vrefl 0.3 V | -0.081 | -0.079 | -0.076 | ns | extracted |
+| Output error, untrimmed | codes 32, 128, 224, tt (`make window-dc`), min and max over the codes | 0.054 | | 0.163 | LSB | extracted |
+| vrefl sink current | codes 32, 128, 224, tt (`make window-dc`), min and max over the codes | 0.10 | | 0.31 | uA | extracted |
+| Change of trimmed code 128 to the worst supply and temperature end | 3 sigma over 10 mismatch samples, ss_cold and ff_hot (`make window-mismatch`) | | | 0.297 | LSB | extracted |
+| INL after trim | codes 32 to 224 (`make window-model`) | 0.077 | 0.091 | 0.121 | LSB | model |
+| Model against transistors | codes 40, 128, 216 (`make window-model`) | | 0.066 | 0.094 | LSB | model and extracted |
+| Model against transistors, vrefl at vss | same run, codes 40, 128, 216 | | 0.029 | 0.047 | LSB | model and extracted |
+
+The untrimmed error includes the drop of vrefl's sink current across its 300 Ohm source: 93 uV at code 128 and 30 uV at codes 32 and 224, so its code-dependent part is about 0.05 LSB of the window. `make window-mismatch` (`doc/window_mismatch.txt`) sets each after-trim term in volts against the window's budget: OTA offset drift 0.32 uV/K (limit 2.5 uV/K), input current 1.7 pA at 70 C (limit 5 pA), PSRR 90.5 dB (limit 66 dB), and edge drift 0.104 ns against its 0.05 ns limit, 125 uV or 0.106 LSB at code 128. With the trim word's half count the terms sum to 0.65 LSB against 1 LSB. The model leaves out vrefl's source impedance, which is why it reads about 0.04 LSB further below the transistors at code 128 in the window than at vrefl 0.
+
+The driver's rise minus fall delay is within 0.1 ns at tt, ss_cold and ff_hot at both ends of vrefl, but not over the whole supply range at vrefl 0.3 V: at 1.08 V the pull-down's gate drive above its source is small, and `make driver-skew` gives up to -0.164 ns (sf, 0 C, 1.08 V) and a change of -0.104 ns from 27 C and 1.2 V (ss, 70 C, 1.08 V), against 0.1 ns and 0.05 ns. At vrefl 0 it gives at most 0.0975 ns and a change of -0.0519 ns. These are open in the project's pending list.
+
+![Transfer and INL after trim in a 0.3 V window, from the model](window_transfer_inl.png)
 
 ## Curves
 
@@ -91,10 +117,10 @@ The output noise is an estimate, because ngspice has no periodic noise analysis:
 
 ## Model
 
-The model states the output as the code's share of the rail, moved by two driver terms, less the ladder's drop from the OTA's input current, plus the OTA's offset at that level:
+The model states the output as vrefl plus the code's share of the span S = vrail - vrefl, moved by two driver terms, less the ladder's drop from the OTA's input current, plus the OTA's offset at that level:
 
-- Edge asymmetry: a rising edge later than a falling one by t shortens every high pulse by t, so the level falls by vrail t P / (256 T), with P the high pulses in a 256-clock period and T the clock period.
-- Driver resistance: the ladder's first resistor R draws vrail d (1 - d) / R on average while the stream is high and returns it while it is low, so the level falls by (Rup - Rdown) vrail d (1 - d) / R, with d the code's share.
+- Edge asymmetry: a rising edge later than a falling one by t shortens every high pulse by t, so the level falls by S t P / (256 T), with P the high pulses in a 256-clock period and T the clock period.
+- Driver resistance: the ladder's first resistor R draws S d (1 - d) / R on average while the stream is high and returns it while it is low, so the level falls by (Rup - Rdown) S d (1 - d) / R, with d the code's share.
 - Ripple: the stream's Fourier coefficients over one period, each bit held for one clock, times the ladder's and OTA's transfer from an `.ac` sweep of the extracted cells at the stream's 255 harmonics.
 
 The model finds the trim with the product routine from its own code-128 readings, and the tone of each stream lies at gcd(code, 256) times the clock over 256.

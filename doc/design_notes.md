@@ -86,12 +86,14 @@ Each entry is a failure met while building BITRIM, with its cause and the fix.
 - **ngspice's per-device noise sums of the compiled models were wrong.** In the `.noise` summary of the ladder and buffer, the entry that adds up each OSDI device's noise grew from one device to the next (up to 23 V for a 144 uV total), while the device's own sources (body thermal, 1/f, end resistances, channel, gate) added in power to the total within rounding. The model bench reads only the sources, and checks that their powers add to the total within 1%.
 - **The model's ripple check on transistors took CI over its aim again.** The ripple bench at the model's worst code costs about 7 CPU minutes a corner, and with it the clean clone's `.ci/run` took 35 minutes (2100 s) against 29 minutes before. It is kept, because it is the transistor side of the model's ripple figure (0.3592 against 0.3597 LSB at ff_hot, code 85), and the CI time stays in the pending list.
 
-- **At vrefl 0.3 V the driver's fall came late.** With its source at 0.3 V and its body at vss, today's 3.2 um pull-down turns on only when qb passes about 0.8 V, and qb rose through the 2.8 um pull-up of the qb stage: the skew at ss_cold moved from 0.080 ns to -0.251 ns (design review DR14). The pull-down is now 11 um in two fingers of 5.5 um, the qb stage's pull-up 6 um so that qb is near the supply before the pull-down turns on, and the slave input's PMOS 3.8 um to re-centre the skew. On the drawn cells (`signoff sim` of driver_edges, timed at the middle of the swing) the skew at tt, ss_cold and ff_hot is -0.012, 0.067 and -0.035 ns at vrefl 0 and -0.079, -0.081 and -0.076 ns at vrefl 0.3 V (`make driver-skew`), so rows `edge_skew` and `edge_skew_window` hold. The pull-down gives at most 205 Ohm at ss and 0 C with its source at 0.3 V, against 590 Ohm.
+- **At vrefl 0.3 V the driver's fall came late.** With its source at 0.3 V and its body at vss, the 3.2 um pull-down of the first drawn driver turns on only when qb passes about 0.8 V, and qb rose through the 2.8 um pull-up of the qb stage: the skew at ss_cold moved from 0.080 ns to -0.251 ns (design review DR14). The pull-down is now 11 um in two fingers of 5.5 um, the qb stage's pull-up 6 um so that qb is near the supply before the pull-down turns on, and the slave input's PMOS 3.8 um to re-centre the skew. On the drawn cells (`signoff sim` of driver_edges, timed at the middle of the swing) the skew at tt, ss_cold and ff_hot is -0.012, 0.067 and -0.035 ns at vrefl 0 and -0.079, -0.081 and -0.076 ns at vrefl 0.3 V (`make driver-skew`), so rows `edge_skew` and `edge_skew_window` hold. The pull-down gives at most 205 Ohm at ss and 0 C with its source at 0.3 V, against 590 Ohm.
 - **The skew and drift budgets do not hold over the whole sweep at both ends of vrefl.** `make driver-skew` on the drawn cells gives at vrefl 0 a worst skew of 0.0975 ns (ss, 0 C, 1.32 V) and a drift of -0.0519 ns (ss, 70 C, 1.08 V) against 0.05 ns, and at vrefl 0.3 V a worst skew of -0.164 ns (sf, 0 C, 1.08 V) and a drift of -0.104 ns (ss, 70 C, 1.08 V). At 1.08 V and vrefl 0.3 V the pull-down's gate drive above its source is only 0.78 V against a threshold near 0.5 V with its body 0.3 V below the source, so the fall slows at the low supply at every process. Three attempts are recorded, each on copies of the extracted flip-flop netlist with the sizes scaled by a throw-away script and ngspice run at both vrefl ends:
   1. One qb stage, 96 sizings (qb pull-up 3 to 8 um, pull-down 8 to 16 um, four slave input ratios, pull-down 8 or 11 um) at six corner, temperature and supply points: at best 0.118 ns of skew, with a drift of about 0.10 ns at vrefl 0.3 V on the whole sweep.
   2. A qb buffer of three inverters, the last one large and the first one a weak PMOS that tracks the pull-up's process, eight sizings on the whole sweep: the skew spread over both ends was at best 0.209 ns, which no centring fits into plus or minus 0.1 ns, and the drift at vrefl 0.3 V 0.063 to 0.125 ns.
   3. A pull-down of 16 to 33 um: its on-resistance fell to 68 Ohm but the drift at vrefl 0.3 V stayed 0.078 to 0.095 ns, since the fall waits for qb to cross the raised threshold, not for the device.
   On the drawn cells 13 more sizings of the slave input (3.3 to 5.2 um), the qb pull-up (3 to 10 um), the qb pull-down (9 to 13 um) and the driver's pull-down (4 to 16 um), by `signoff sim` of driver_edges at eight points each, fell within about 2.5 ps of one line at vrefl 0: the drift is -0.052 ns plus 0.3 times the amount by which the worst skew exceeds 0.0975 ns. Only a narrower pull-down moved off it toward both budgets (6 um: 0.077 ns and -0.0555 ns), and that took the window's skew at ss_cold to -0.160 ns, past row `edge_skew_window`. The 3.2 um pull-down and 2.8 um qb pull-up before the second rail met both budgets at vrefl 0 by 0.2 ps and 0.3 ps. So no sizing of the flip-flop and driver holds both budgets at vrefl 0 together with the window's row, and the chosen one keeps the skew and the rows. Both budgets stay open in `signoff/pending` with these figures. A pull-down whose gate drive does not fall with vrefl, for example a level shifter onto its own rail, is the change that could close them.
+
+- **On the schematic the window's skew misses its row.** `make schematic-run` gives -0.106 ns at tt and -0.145 ns at ss_cold at vrefl 0.3 V against 0.1 ns, where the drawn cells give -0.079 ns and -0.081 ns. The drawn flip-flop and driver were already 0.1 ns apart from the schematic at vrefl 0 (0.080 ns against -0.015 ns at ss_cold before the second rail), and the sizes are chosen on the drawn cells, which the rows judge. The schematic's figure is recorded as it is.
 
 ## Simulation cost
 
