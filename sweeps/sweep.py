@@ -9,9 +9,14 @@ class PointError(RuntimeError):
     pass
 
 
+def result_head(bench, corner):
+    """The start of the result line that signoff sim prints for a bench and corner, with any settings."""
+    return re.compile(rf"{re.escape(bench)} {re.escape(corner)}(?: [\w.=]+)*: ")
+
+
 def figures(output, bench, corner):
     """The name=value figures of the one result line that signoff sim prints for a bench and corner."""
-    head = re.compile(rf"{re.escape(bench)} {re.escape(corner)}(?: [\w.=]+)*: ")
+    head = result_head(bench, corner)
     lines = [line for line in output.splitlines() if head.match(line)]
     if len(lines) != 1:
         raise PointError(f"expected one result line of {bench} at {corner}, found {len(lines)}")
@@ -47,12 +52,12 @@ def rows_missed_only(output, bench, corner):
     """True when signoff sim failed only because it judged a row missed at this point: it printed
     the bench's result line, its row verdicts and its closing line, and nothing else. A sweep
     tabulates and judges such a point itself."""
-    head = re.compile(rf"{re.escape(bench)} {re.escape(corner)}(?: [\w.=]+)*: ")
+    head = result_head(bench, corner)
     verdict = re.compile(r"row \w+, (met|missed)(?: on the schematic)?: ")
     lines = [line for line in output.splitlines() if line.strip()]
     others = [line for line in lines
               if not (head.match(line) or verdict.match(line) or line.startswith("Not a sign-off."))]
-    missed = [line for line in lines if re.match(r"row \w+, missed", line)]
+    missed = [line for line in lines if (found := verdict.match(line)) and found[1] == "missed"]
     results = [line for line in lines if head.match(line)]
     return len(results) == 1 and bool(missed) and not others
 
