@@ -2,16 +2,16 @@
 
 .include $ROOT/spice/bitrim.spice
 .include $ROOT/spice/bitrim_logic.spice
+.include $ROOT/benches/vrefl.inc
 
 * Defaults, which a deck overrides after its .include
-.param code=128 trim=0 final=-1 change=1 warm=64u vrefl=0
+.param code=128 trim=0 final=-1 change=1 warm=64u
 .param eff={min(max(code + trim, 0), 255)}
 .param span={vrail - vrefl}
 .param level={vrefl + span * eff / 256}
 .csparam rail={vrail}
 .csparam warm={warm}
 .csparam supply={vdd}
-.csparam low={vrefl}
 .csparam lsb={span / 256}
 .csparam target={vrefl + span * code / 256}
 
@@ -21,8 +21,6 @@
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 vrail vrail 0 {vrail}
-vlow low_source 0 {vrefl}
-rlow low_source vrefl 300  ; the largest source impedance that vrefl may have
 
 * CLOCK AND RESET
 * Reset is released at 20 ns, ahead of the first rising clock edge at 62.5 ns, so no pulse is lost.

@@ -1,15 +1,13 @@
 BITRIM driver level, the first-order stream through the drawn driver into the ladder
-.param tclk=125n vrefl=0
+.include $ROOT/benches/vrefl.inc
+.param tclk=125n
 .param level={vrefl + (vrail - vrefl) * code / 256}
 .csparam rail={vrail}
-.csparam low={vrefl}
 .csparam clock={tclk}
 .csparam count={code}
 
 * SUPPLIES
 vrail vrail 0 {vrail}
-vlow low_source 0 {vrefl}
-rlow low_source vrefl 300  ; the largest source impedance that vrefl may have
 
 * STREAM
 * Slot j carries floor(j code / 256) - floor((j - 1) code / 256), and the last 1 ns of each

@@ -1,14 +1,13 @@
 driver_edges
 
+.include $ROOT/benches/vrefl.inc
+
 * The driver's output is timed at the middle of its swing, from vrefl to vrail.
-.param vrefl=0
 .csparam middle={(vrefl + vrail) / 2}
 
 * SUPPLIES
 vddd vddd 0 {vdd}
 vrail vrail 0 {vrail}
-vlow low_source 0 {vrefl}
-rlow low_source vrefl 300  ; the largest source impedance that vrefl may have
 vhigh high 0 {vdd}
 
 * CLOCK AND DATA

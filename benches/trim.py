@@ -72,8 +72,6 @@ BUFFER = """
 vdda vdda 0 {{vdd}}
 vddd vddd 0 {{vdd}}
 vrail vrail 0 {{vrail}}
-vlow low_source 0 {vrefl}
-rlow low_source vrefl 300
 vclk clk 0 0
 vbit bit 0 0
 xdut vdda vddd 0 vrail vrefl clk bit out bitrim
@@ -136,9 +134,10 @@ def buffer(code, trim_word, vdd, temp):
         f".include {HEADER}",
         f".include {NETLIST}",
         f".include {ROOT / 'spice' / 'bitrim.spice'}",
-        f".param vdd={vdd}",
+        f".include {ROOT / 'benches' / 'vrefl.inc'}",
+        f".param vdd={vdd} vrefl={VREFL}",
         f".temp {temp}",
-        BUFFER.format(level=level, vrefl=VREFL),
+        BUFFER.format(level=level),
     ])
     if status:
         raise SystemExit(f"trim: buffer {name}: ngspice exited with {status}")
