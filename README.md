@@ -104,7 +104,7 @@ Both build what they need from source (xschem netlists of the leaf cells and the
 
 The project needs ngspice with d_cosim and OSDI, Verilator, xschem, Icarus Verilog, Magic, KLayout, OpenROAD-flow-scripts with Yosys and OpenROAD under `$FLOW_HOME` (default `/opt/orfs/flow`), the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), Python 3 with pytest, numpy, scipy and matplotlib, and `signoff`, the sign-off command installed on this machine. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-A clean-clone `.ci/run` of this revision with an empty HOME, on 8 cores with all five cells drawn, took 1255 s (21 minutes), within the 30 minutes that CI aims at and below the 1262 s to 1428 s of the three clean-clone runs before the second reference rail was added. In it the spec group of `signoff run signoff/bitrim.toml` ran for 1098 s from its first run's start to its last run's end (1238 s before), and its runs add up to 7,696 s against a budget of 9,000 s (about 64 minutes on 2 cores); the window's new rows add about 110 s of that. A second clean-clone run, after the records below were written, took 1209 s with the same figures (spec group 1051 s, 7,336 s summed, longest run 492 s). The longest run was the step at ff_hot, 523 s, against 15 minutes, and a simulated microsecond of the chain took 1.56 s of run time over the 15 dc, ripple and step runs (2,544 us). `make run-times` reads these from signoff's logs into `doc/run_times.txt`, which holds every run's start, end and duration in that run; each bench's share:
+A clean-clone `.ci/run` of this revision with an empty HOME, on 8 cores with all five cells drawn, took 1255 s (21 minutes), within the 30 minutes that CI aims at and below the 1262 s to 1428 s of the three clean-clone runs before the second reference rail was added. In it the spec group of `signoff run signoff/bitrim.toml` ran for 1098 s from its first run's start to its last run's end (1238 s before), and its runs add up to 7,696 s against a budget of 9,000 s (about 64 minutes on 2 cores); the window's new rows add about 110 s of that. A second clean-clone run, after the records below were written, took 1209 s with the same figures (spec group 1051 s, 7,336 s summed, longest run 492 s). A third, after the benches' vrefl source was moved into one include (`benches/vrefl.inc`), took 1403 s on the same machine with the same figures but for `window_function` at ss_cold, 0.1715 LSB against 0.171 LSB. The longest run was the step at ff_hot, 523 s, against 15 minutes, and a simulated microsecond of the chain took 1.56 s of run time over the 15 dc, ripple and step runs (2,544 us). `make run-times` reads these from signoff's logs into `doc/run_times.txt`, which holds every run's start, end and duration in that run; each bench's share:
 
 | Bench | Runs | Summed | Longest |
 |---|---|---|---|
