@@ -5,7 +5,7 @@ import numpy as np
 from scipy.integrate import trapezoid
 
 from bitrim import readings, trim
-from bitrim.trim import CODES, TRIM_MAX, TRIM_MIN
+from bitrim.trim import CODES, FINE_MAX, FINE_MIN, GAIN_MAX, GAIN_MIN, TRIM_MAX, TRIM_MIN
 
 CLOCK_HZ = 8e6
 
@@ -16,17 +16,20 @@ class ModelError(ValueError):
 
 # STREAM
 
-def effective(code, trim_word):
-    """Code plus signed trim, clamped to 0 and 255, as the modulator forms it."""
-    if not 0 <= code < CODES or not TRIM_MIN <= trim_word <= TRIM_MAX:
-        raise ModelError(f"code {code} trim {trim_word} is outside the modulator's inputs")
-    return readings.level(code, trim_word)
+def effective(code, trim_word, gain=0, fine=0):
+    """Code plus signed trim and the once-rounded gain and fine terms, clamped to 0 and 255, as
+    the modulator forms it."""
+    if (not 0 <= code < CODES or not TRIM_MIN <= trim_word <= TRIM_MAX
+            or not GAIN_MIN <= gain <= GAIN_MAX or not FINE_MIN <= fine <= FINE_MAX):
+        raise ModelError(f"code {code} trim {trim_word} gain {gain} fine {fine} is outside the "
+                         f"modulator's inputs")
+    return readings.level(code, trim_word, gain, fine)
 
 
-def stream(code, trim_word, clocks):
+def stream(code, trim_word, clocks, gain=0, fine=0):
     """The modulator's bits on its first `clocks` rising edges after reset: an 8-bit accumulator
     that gains the effective code each clock and gives its carry."""
-    eff = effective(code, trim_word)
+    eff = effective(code, trim_word, gain, fine)
     k = np.arange(1, clocks + 1)
     return (readings.ones(eff, k) - readings.ones(eff, k - 1)).astype(np.int8)
 

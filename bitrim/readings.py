@@ -2,6 +2,7 @@
 import math
 import re
 
+from bitrim import trim
 from bitrim.trim import CODES
 
 CLOCK = 125e-9
@@ -23,25 +24,26 @@ class ReadingError(ValueError):
     pass
 
 
-def level(code, trim_word):
+def level(code, trim_word, gain=0, fine=0):
     """The clamped code that the modulator uses."""
-    return min(max(code + trim_word, 0), CODES - 1)
+    return trim.effective(code, trim_word, gain, fine)
 
 
-def slots(code, trim_word, shortest=SLOTS, spread=SPREAD):
+def slots(code, trim_word, shortest=SLOTS, spread=SPREAD, gain=0, fine=0):
     """The shortest whole number of slots, at least `shortest`, over which the accumulator moves by
     a multiple of 256 give or take `spread` counts, at the clamped code the modulator uses."""
-    eff = level(code, trim_word)
+    eff = level(code, trim_word, gain, fine)
     count = shortest
     while min(count * eff % CODES, -count * eff % CODES) > spread:
         count += 1
     return count
 
 
-def window(code, trim_word, first=FIRST, clock=CLOCK):
+def window(code, trim_word, first=FIRST, clock=CLOCK, gain=0, fine=0):
     """Start and end of the reading's average, from the middle of slot `first` to the middle of
     the slot that many slots later."""
-    return (first + 0.5) * clock, (first + slots(code, trim_word) + 0.5) * clock
+    count = slots(code, trim_word, gain=gain, fine=fine)
+    return (first + 0.5) * clock, (first + count + 0.5) * clock
 
 
 def ones(eff, slots):
@@ -50,11 +52,11 @@ def ones(eff, slots):
     return slots * eff // CODES
 
 
-def duty(code, trim_word, first=FIRST, count=None):
+def duty(code, trim_word, first=FIRST, count=None, gain=0, fine=0):
     """The ideal stream's share of ones over the reading's window: half of slot `first`, every
     slot after it up to `first + count`, and half of that last slot."""
-    eff = level(code, trim_word)
-    count = slots(code, trim_word) if count is None else count
+    eff = level(code, trim_word, gain, fine)
+    count = slots(code, trim_word, gain=gain, fine=fine) if count is None else count
 
     def bit(k):
         return ones(eff, k) - ones(eff, k - 1)
@@ -63,10 +65,10 @@ def duty(code, trim_word, first=FIRST, count=None):
     return (bit(first) / 2 + whole + bit(first + count) / 2) / count
 
 
-def correction(code, trim_word, span, first=FIRST, count=None):
+def correction(code, trim_word, span, first=FIRST, count=None, gain=0, fine=0):
     """What the window's own share of ones adds to an ideal average of the driver's swing `span`,
     against the clamped code over 256: a reading subtracts it. Over whole stream repeats it is zero."""
-    return span * (duty(code, trim_word, first, count) - level(code, trim_word) / CODES)
+    return span * (duty(code, trim_word, first, count, gain, fine) - level(code, trim_word, gain, fine) / CODES)
 
 
 def stream_path(macro, chain):

@@ -5,7 +5,10 @@ from typing import NamedTuple
 
 CODES = 256
 TRIM_MIN, TRIM_MAX = -16, 15
+GAIN_MIN, GAIN_MAX = -64, 63
+FINE_MIN, FINE_MAX = 0, 15
 TRIM_CODE = 128
+PIVOT = 128
 PROBE_TRIM = 8
 STEP_TOLERANCE = 0.1  # LSB per trim count
 VREFL_MAX = 0.3
@@ -141,6 +144,14 @@ def _decimal(word):
     if not math.isfinite(value):
         raise _Refused(f"volts '{word}' is not finite")
     return value
+
+
+def effective(code, trim_word, gain=0, fine=0):
+    """The modulator's effective code: the gain in 1/1024 of the distance from code 128 and the
+    fine offset in 1/16 LSB are rounded once, by an arithmetic shift that takes halves up, then
+    added to code and trim and clamped to 0 and 255."""
+    correction = (gain * (code - PIVOT) + 64 * fine + 512) >> 10
+    return min(max(code + trim_word + correction, 0), CODES - 1)
 
 
 def error_lsb(volts, code, rail, vrefl=0.0):
