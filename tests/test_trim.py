@@ -30,12 +30,12 @@ def test_error_in_lsb():
 # REJECTED PARTS
 
 def test_doubled_step():
-    with pytest.raises(trim.TrimError, match="step is 2.000"):
+    with pytest.raises(trim.TrimError, match=r"^line 4: trim 8 moves code 128 by \+16.000 counts, not \+8$"):
         trim.trim_word(read("trim_doubled_step.txt"))
 
 
 def test_flipped_sign():
-    with pytest.raises(trim.TrimError, match="wrong way"):
+    with pytest.raises(trim.TrimError, match=r"^line 4: trim 8 moves code 128 the wrong way \(-8.000 counts"):
         trim.trim_word(read("trim_flipped_sign.txt"))
 
 
@@ -107,6 +107,36 @@ REFUSED = [
     ("trim_comments_only.txt", 3, "without a rail line"),
     ("trim_empty.txt", 1, "without a rail line"),
     ("trim_missing.txt", 2, "without a reading at code 128 trim 8"),
+
+    # The linear part moves exactly one LSB a code, so a faulty probe moves by the codes it reached.
+    ("trim_gain_trim8_doubled.txt", 4, "trim 8 moves code 128 by +16.000 counts, not +8"),
+    ("trim_gain_trim8_halved.txt", 4, "trim 8 moves code 128 by +4.000 counts, not +8"),
+    ("trim_gain_trim8_flipped.txt", 4, "trim 8 moves code 128 the wrong way (-8.000 counts, not +8)"),
+    ("trim_gain_code32_doubled.txt", 6, "gain 32 moves code 32 by -6.000 counts, not -3"),
+    ("trim_gain_code32_halved.txt", 6, "gain 32 moves code 32 by -1.500 counts, not -3"),
+    ("trim_gain_code32_flipped.txt", 6, "gain 32 moves code 32 the wrong way (+3.000 counts, not -3)"),
+    ("trim_gain_code224_doubled.txt", 8, "gain 32 moves code 224 by +6.000 counts, not +3"),
+    ("trim_gain_code224_halved.txt", 8, "gain 32 moves code 224 by +1.500 counts, not +3"),
+    ("trim_gain_code224_flipped.txt", 8, "gain 32 moves code 224 the wrong way (-3.000 counts, not +3)"),
+
+    # Target lines and the gain and fine words
+    ("trim_gain_target_garbled.txt", 3, "high '0.6x' is not a decimal number"),
+    ("trim_gain_target_twice.txt", 9, "a second target line, after the one on line 3"),
+    ("trim_gain_target_reversed.txt", 3, "target low 0.6 V is not below high 0 V"),
+    ("trim_gain_target_flat.txt", 3, "target low 0.3 V is not below high 0.3 V"),
+    ("trim_gain_target_missing_high.txt", 3, "the target has no high"),
+    ("trim_gain_target_overflow.txt", 3, "high '1e999' is not finite"),
+    ("trim_gain_target_nan.txt", 3, "low 'nan' is not a decimal number"),
+    ("trim_gain_gain_above.txt", 6, "gain 64 is outside -64 to 63"),
+    ("trim_gain_gain_below.txt", 8, "gain -65 is outside -64 to 63"),
+    ("trim_gain_gain_fraction.txt", 6, "gain '32.0' is not a whole number"),
+    ("trim_gain_fine_above.txt", 6, "fine 16 is outside 0 to 15"),
+    ("trim_gain_fine_below.txt", 6, "fine -1 is outside 0 to 15"),
+    ("trim_gain_fine_fraction.txt", 3, "fine '1.5' is not a whole number"),
+    ("trim_gain_missing_probe.txt", 8, "without a reading at code 224 trim 0 gain 32"),
+    ("trim_gain_missing_base.txt", 8, "without a reading at code 32 trim 0"),
+    ("trim_gain_repeated.txt", 7, "code 32 trim 0 is read again, after line 5"),
+    ("trim_gain_repeated_probe.txt", 7, "code 32 trim 0 gain 32 is read again, after line 3"),
 ]
 
 
@@ -114,10 +144,11 @@ def named_once(message, line):
     return re.findall(r"line \d+:", message) == [f"line {line}:"] and message.startswith(f"line {line}: ")
 
 
+@pytest.mark.parametrize("routine", [trim.trim_word, trim.trim_words])
 @pytest.mark.parametrize("name, line, reason", REFUSED)
-def test_refused_file(name, line, reason):
+def test_refused_file(name, line, reason, routine):
     with pytest.raises(trim.TrimError) as refusal:
-        trim.trim_word(read(name))
+        routine(read(name))
     assert named_once(str(refusal.value), line), str(refusal.value)
     assert reason in str(refusal.value)
 
@@ -142,6 +173,7 @@ def test_every_case_file_is_tested():
     named = {name for name, _, _ in REFUSED} | {name for name, _, _, _ in WINDOW_REFUSED} | {
         "trim_not_text.txt", "trim_normal.txt", "trim_negative.txt", "trim_doubled_step.txt",
         "trim_flipped_sign.txt", "trim_vrefl_zero.txt"}
+    named |= set(KNOWN) | {name for name, _, _ in OUT_OF_REACH}
     assert {path.name for path in CASES.glob("trim_*.txt")} == named
 
 
@@ -157,13 +189,15 @@ def test_fields_in_any_order():
 
 
 def test_range_ends_are_taken():
-    ends = "reading code=0 trim=-16 volts=0\nreading code=255 trim=15 volts=0.6\n"
+    ends = ("reading code=0 trim=-16 volts=0\nreading code=255 trim=15 volts=0.6\n"
+            "reading code=0 trim=0 gain=-64 volts=0\n"
+            "reading code=255 trim=0 gain=63 fine=15 volts=0.6\n")
     assert trim.trim_word(read("trim_normal.txt") + ends) == -3
 
 
 def test_command_prints_word(capsys):
     assert trim.main([str(CASES / "trim_normal.txt")]) == 0
-    assert capsys.readouterr().out.strip() == "-3"
+    assert capsys.readouterr().out.strip() == "trim=-3 fine=0 gain=0"
 
 
 # SECOND REFERENCE RAIL
@@ -190,7 +224,9 @@ def test_stated_zero_reads_as_none():
 def test_parse_hands_back_the_window():
     found = trim.parse(read("trim_vrefl_normal.txt"))
     assert (found.rail, found.vrefl, found.vrefl_line) == (0.6, 0.3, 3)
-    assert found.volts == {(128, 0): 0.453984, (128, 8): 0.463359}
+    assert found.volts == {(128, 0, 0, 0): 0.453984, (128, 8, 0, 0): 0.463359}
+    assert found.lines == {(128, 0, 0, 0): 4, (128, 8, 0, 0): 5}
+    assert (found.target, found.target_line, found.end) == ((0.3, 0.6), None, 5)
     assert trim.parse(read("trim_normal.txt")).vrefl_line is None
 
 
@@ -220,9 +256,9 @@ def test_target_outside_range(target):
 
 # Each file, the target's vrefl, the line its refusal must name, and a word of the reason.
 WINDOW_REFUSED = [
-    ("trim_vrefl_doubled_step.txt", 0.3, None, "step is 2.000"),
-    ("trim_vrefl_halved_step.txt", 0.3, None, "step is 0.500"),
-    ("trim_vrefl_flipped_sign.txt", 0.3, None, "wrong way (-1.000"),
+    ("trim_vrefl_doubled_step.txt", 0.3, 5, "trim 8 moves code 128 by +16.000 counts, not +8"),
+    ("trim_vrefl_halved_step.txt", 0.3, 5, "trim 8 moves code 128 by +4.000 counts, not +8"),
+    ("trim_vrefl_flipped_sign.txt", 0.3, 5, "trim 8 moves code 128 the wrong way (-8.000 counts, not +8)"),
     ("trim_vrefl_missing.txt", 0.3, 4, "without a vrefl line"),
     ("trim_vrefl_repeated.txt", 0.3, 5, "a second vrefl line, after the one on line 3"),
     ("trim_vrefl_second.txt", 0.3, 6, "a second vrefl line, after the one on line 3"),
@@ -264,7 +300,7 @@ def test_command_refuses_window_file(name, target, line, reason, capsys):
 def test_command_prints_window_word(arguments, capsys):
     arguments = [str(CASES / word) if word.endswith(".txt") else word for word in arguments]
     assert trim.main(arguments) == 0
-    assert capsys.readouterr().out.strip() == "-3"
+    assert capsys.readouterr().out.strip() == "trim=-3 fine=0 gain=0"
 
 
 @pytest.mark.parametrize("arguments", [
@@ -280,3 +316,119 @@ def test_command_prints_window_word(arguments, capsys):
 def test_command_usage(arguments, capsys):
     assert trim.main(arguments) == 2
     assert capsys.readouterr().err.startswith("usage: python3 -m bitrim.trim [--vrefl VOLTS] READINGS")
+
+
+# TRIM, FINE AND GAIN
+# The parts come from trim_gain_cases.py, and each answer is that script's plain-loop search over
+# every word, which is written apart from the routine's own.
+# Each file, the target's vrefl, the three words with the predicted error and its code, and the
+# offset trim alone.
+KNOWN = {
+    "trim_gain_normal.txt": (0.0, (-4, 9, -11, 0.517656, 133), -3),
+    "trim_gain_window.txt": (0.3, (-4, 9, -11, 0.517656, 133), -3),
+    # The rail is 1.5% high, so the part sits 1.92 LSB high at code 128 and wants a gain near
+    # -1024 * 0.015 / 1.015 = -15.1.
+    "trim_gain_odd.txt": (0.0, (-2, 2, -15, 0.520000, 170), -2),
+    "trim_gain_halfway.txt": (0.0, (0, 14, 26, -0.525000, 113), 1),
+}
+
+
+@pytest.mark.parametrize("name", KNOWN)
+def test_known_words(name):
+    vrefl, (trim_word, fine, gain, error, code), _ = KNOWN[name]
+    words = trim.trim_words(read(name), vrefl)
+    assert (words.trim, words.fine, words.gain, words.predicted_code) == (trim_word, fine, gain, code)
+    assert words.predicted_lsb == pytest.approx(error, abs=1e-5)
+
+
+# The offset trim comes from the code-128 readings alone: the normal part sits 3.4 + 0.3 - 0.2 =
+# 3.5 LSB high on a 1.01 LSB step, and the halfway part 0.9 LSB low on a 0.975 LSB step.
+@pytest.mark.parametrize("name", KNOWN)
+def test_offset_trim_beside_the_words(name):
+    vrefl, _, word = KNOWN[name]
+    assert trim.trim_word(read(name), vrefl) == word
+
+
+def half_even(code, trim_word, gain=0, fine=0):
+    return min(max(code + trim_word + round((gain * (code - trim.PIVOT) + 64 * fine) / 1024), 0), 255)
+
+
+# Gain 26 puts code 32 exactly half way with fine 15 (-1.5 counts) and code 192 with fine 14
+# (+2.5 counts). The modulator takes both up, which leaves fine 14 and fine 15 tied at 0.525 LSB,
+# and the tie goes to fine 14. Rounded half to even, fine 15 leaves 0.500 LSB and fine 14 0.550 LSB.
+def test_halfway_part_follows_the_modulator(monkeypatch):
+    assert (trim.effective(32, 0, 26, 15), trim.effective(192, 0, 26, 14)) == (31, 195)
+    assert (half_even(32, 0, 26, 15), half_even(192, 0, 26, 14)) == (30, 194)
+    assert trim.trim_words(read("trim_gain_halfway.txt"))[:3] == (0, 14, 26)
+    monkeypatch.setattr(trim, "effective", half_even)
+    assert trim.trim_words(read("trim_gain_halfway.txt"))[:3] == (0, 15, 26)
+
+
+def test_gain_probe_steps():
+    assert trim.effective(32, 0, 32, 0) - 32 == -3
+    assert trim.effective(224, 0, 32, 0) - 224 == 3
+
+
+# Each file, the line its refusal must name, and the best figure. The steep target is 9.1% steeper
+# than the part and gain reaches 6.25%, so about 2.2 LSB is left at each end before rounding. The
+# 3 LSB tent stands 2.25 LSB above the chord at code 128, and half of that is left at best.
+OUT_OF_REACH = [
+    ("trim_gain_steep_target.txt", 3, "the best words leave -2.545 LSB at code 32"),
+    ("trim_gain_tent.txt", 8, "the best words leave -1.203 LSB at code 224"),
+]
+
+
+@pytest.mark.parametrize("name, line, reason", OUT_OF_REACH)
+def test_target_out_of_reach(name, line, reason):
+    with pytest.raises(trim.TrimError) as refusal:
+        trim.trim_words(read(name))
+    assert named_once(str(refusal.value), line), str(refusal.value)
+    assert "out of reach" in str(refusal.value) and reason in str(refusal.value)
+
+
+# The steep target puts code 128 11.6 LSB low on a 1.09 LSB step, and the tent 3 LSB high.
+@pytest.mark.parametrize("name, word", [("trim_gain_steep_target.txt", -11), ("trim_gain_tent.txt", -3)])
+def test_offset_trim_of_a_part_out_of_reach(name, word):
+    assert trim.trim_word(read(name)) == word
+
+
+def test_without_gain_readings():
+    # 3.4 LSB high and 5.6 LSB low on a one LSB step each leave 0.4 LSB at code 128.
+    assert trim.trim_words(read("trim_normal.txt")) == pytest.approx((-3, 0, 0, 0.4, 128), abs=1e-3)
+    assert trim.trim_words(read("trim_negative.txt")) == pytest.approx((6, 0, 0, 0.4, 128), abs=1e-3)
+
+
+def test_stated_default_target():
+    stated = "rail volts=0.6\ntarget low=0 high=0.6\n"
+    text = read("trim_gain_normal.txt").replace("rail volts=0.6\n", stated)
+    assert trim.trim_words(text) == trim.trim_words(read("trim_gain_normal.txt"))
+    assert trim.parse(text).target_line == 3
+
+
+def test_command_prints_three_words(capsys):
+    assert trim.main([str(CASES / "trim_gain_normal.txt")]) == 0
+    assert capsys.readouterr().out.strip() == "trim=-4 fine=9 gain=-11"
+
+
+# PREDICTION
+# An exactly linear part, one LSB a millivolt, offset by some LSB. Every word moves each code by
+# whole counts, so no word gets closer than the offset's distance to a whole number, and gain 0
+# with the nearest shift gets exactly there at every code. Fine 8 to 15 add one count at gain 0
+# (64 * 8 + 512 = 1024), so a shift up by one is fine 8 at trim 0 rather than trim 1. Ties go to
+# the smaller |trim|, then the smaller fine, and the error is named at the lowest code.
+PRODUCTION = [(128, 0, 0, 0), (128, 8, 0, 0), (32, 0, 0, 0), (32, 0, 32, 0),
+              (224, 0, 0, 0), (224, 0, 32, 0)]
+
+
+def linear_part(offset):
+    readings = [f"reading code={code} trim={word} gain={gain} fine={fine} "
+                f"volts={(trim.effective(code, word, gain, fine) + offset) / 1000:.6f}"
+                for code, word, gain, fine in PRODUCTION]
+    return "\n".join(["rail volts=0.256", *readings])
+
+
+@pytest.mark.parametrize("offset, word, fine, error", [
+    (0, 0, 0, 0), (0.25, 0, 0, 0.25), (0.5, 0, 0, 0.5), (0.75, -1, 0, -0.25), (-0.5, 0, 0, -0.5),
+    (-1.4, 0, 8, -0.4), (-2.4, 1, 8, -0.4)])
+def test_linear_part_is_left_with_its_quantisation(offset, word, fine, error):
+    assert trim.trim_words(linear_part(offset)) == pytest.approx((word, fine, 0, error, 32), abs=1e-9)
