@@ -123,6 +123,15 @@ def typical_power_uw(report):
     return total * 1e6
 
 
+def cell_area_um2(pairs):
+    # The final report writes finish__design__instance__area twice, first with the filler cells
+    # (the whole core) and then without, so the standard-cell key is read, which is written once.
+    area = metric(pairs, "finish__design__instance__area__stdcell")
+    if not area > 0:
+        raise FlowError(f"standard-cell area {area:g} um2 is not above zero")
+    return area
+
+
 def check_derates(sdc):
     for side, factor in DERATES.items():
         found = re.findall(rf"^set_timing_derate -{side} (\d+\.\d+)$", sdc, re.M)
@@ -178,6 +187,7 @@ def figures(work):
         "hold_slack_ns": worst_slack(finish, report, "hold"),
         "violations": violations(route, finish, read(reports / "6_drc.lyrdb")),
         "power_uw": typical_power_uw(report),
+        "area_um2": cell_area_um2(finish),
     }
 
 

@@ -29,7 +29,16 @@ MIDDLE = [
     (40, -16), (40, 3), (40, 15), (96, -7), (96, 0), (96, 12),
     (160, -1), (160, 8), (160, -16), (216, -16), (216, 0), (216, 15),
 ]
-CASES = ENDS + MIDDLE
+# Gain and fine words as code, trim, gain and fine. A halfway case puts gain (code - 128) + 64 fine
+# at 512 modulo 1024, where the rounding takes the half up whatever the sign.
+GAINS = [
+    (200, 0, -33, 5), (224, -7, -17, 3), (32, 15, -63, 8), (96, 5, -31, 15), (0, 0, -1, 8),
+    (0, 0, -64, 0), (255, 0, -64, 0), (64, -16, -64, 15), (255, 0, 63, 0), (128, 3, 63, 15),
+    (128, 0, 0, 7), (128, 0, 0, 8), (128, 0, 0, 15), (17, -16, 0, 15),
+    (192, 0, 8, 0), (64, 0, -24, 0), (192, 0, -8, 0), (192, 0, -24, 0), (160, 0, -8, 12),
+    (0, 0, 63, 0), (3, 0, 63, 0), (2, 4, 63, 0), (252, 0, 63, 0), (250, 2, 62, 15),
+]
+CASES = [(code, trim_word, 0, 0) for code, trim_word in ENDS + MIDDLE] + GAINS
 
 
 class BenchError(RuntimeError):
@@ -48,11 +57,12 @@ def count(log, name):
 
 
 def write_streams(path, cases=CASES, clocks=CLOCKS):
-    """The model's bits for each case, as a header line of code, trim and clocks and then the bits."""
+    """The model's bits for each case, as a header line of code, trim, gain, fine and clocks and then
+    the bits."""
     with open(path, "w") as out:
-        for code, trim_word in cases:
-            bits = [str(bit) for bit in model.stream(code, trim_word, clocks)]
-            out.write(f"{code} {trim_word} {clocks}\n")
+        for code, trim_word, gain, fine in cases:
+            bits = [str(bit) for bit in model.stream(code, trim_word, clocks, gain, fine)]
+            out.write(f"{code} {trim_word} {gain} {fine} {clocks}\n")
             for start in range(0, clocks, 64):
                 out.write(" ".join(bits[start:start + 64]) + "\n")
 
@@ -62,8 +72,8 @@ def simulate(run, top, arguments=()):
     binary = run / f"{top}.vvp"
     binary.unlink(missing_ok=True)
     sources = [str(DESIGN), str(ROOT / "rtl/tb" / f"{top}.sv")]
-    compiled = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(binary), *sources],
-                              capture_output=True, text=True)
+    command = ["iverilog", "-g2012", "-I", str(ROOT / "rtl/tb"), "-s", top, "-o", str(binary), *sources]
+    compiled = subprocess.run(command, capture_output=True, text=True)
     (run / f"{top}.compile.log").write_text(compiled.stdout + compiled.stderr)
     if compiled.returncode != 0:
         raise BenchError(f"iverilog failed on {top}:\n{compiled.stdout}{compiled.stderr}")

@@ -12,7 +12,7 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # PORTS
-set inputs [get_ports {rst_n code[*] trim[*]}]
+set inputs [get_ports {rst_n code[*] trim[*] gain[*] fine[*]}]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X $inputs
 set_load 0.01 [get_ports bit]
 

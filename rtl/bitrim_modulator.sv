@@ -5,14 +5,27 @@ module bitrim_modulator (
   input  logic       rst_n,
   input  logic [7:0] code,
   input  logic [4:0] trim,  // two's complement
+  input  logic [6:0] gain,  // two's complement
+  input  logic [3:0] fine,
   output logic       \bit 
 );
 
   // EFFECTIVE CODE
+  logic signed [8:0]  offset;  // code - 128
+  logic signed [14:0] product;
+  logic signed [14:0] rounded;
+  logic signed [4:0]  correction;
   logic [9:0] sum;
   logic [7:0] effective;
 
-  assign sum = {2'b00, code} + {{5{trim[4]}}, trim};
+  assign offset  = $signed({1'b0, code}) - 9'sd128;
+  assign product = $signed(gain) * offset;
+  assign rounded = product + $signed({5'd0, fine, 6'd0}) + 15'sd512;
+
+  // The top five bits are rounded >>> 10, a floor, so the 512 added before rounds halves up.
+  assign correction = rounded[14:10];
+
+  assign sum = {2'b00, code} + {{5{trim[4]}}, trim} + {{5{correction[4]}}, correction};
   assign effective = sum[9] ? 8'd0 : (sum[8] ? 8'd255 : sum[7:0]);
 
   // ACCUMULATOR

@@ -64,6 +64,7 @@ def finish(**changes):
         "finish__timing__drv__max_slew": 0,
         "finish__timing__drv__max_cap": 0,
         "finish__timing__drv__max_fanout": 0,
+        "finish__design__instance__area__stdcell": 1564.01,
     }
     values.update(changes)
     return flow.metrics(json.dumps(values))
@@ -113,6 +114,11 @@ def test_violations_add_route_antenna_electrical_and_klayout_counts():
     assert flow.violations(flow.metrics(ROUTE), finish(), CLEAN_DRC) == 1
 
 
+def test_cell_area_without_the_filler_cells():
+    pairs = [("finish__design__instance__area", 3374.78), *finish(), ("finish__design__instance__area", 1564.01)]
+    assert flow.cell_area_um2(pairs) == pytest.approx(1564.01)
+
+
 def test_derates_of_the_final_sdc():
     flow.check_derates("set_timing_derate -early 0.9500\nset_timing_derate -late 1.0500\n")
     with pytest.raises(flow.FlowError, match="late derate"):
@@ -156,6 +162,14 @@ def test_garbled_metrics_fail():
         flow.worst_slack(finish(finish__timing__setup__ws="96.797"), report(), "setup")
     with pytest.raises(flow.FlowError, match="not a count"):
         flow.violations(flow.metrics(ROUTE), finish(finish__timing__drv__max_cap=-1), DRC)
+
+
+def test_missing_or_zero_cell_area_fails():
+    pairs = [pair for pair in finish() if pair[0] != "finish__design__instance__area__stdcell"]
+    with pytest.raises(flow.FlowError, match="0 times"):
+        flow.cell_area_um2(pairs)
+    with pytest.raises(flow.FlowError, match="not above zero"):
+        flow.cell_area_um2(finish(finish__design__instance__area__stdcell=0))
 
 
 def test_missing_report_section_fails():
@@ -207,7 +221,8 @@ def test_figures_of_a_run(tmp_path):
         (tmp_path / folder / flow.DESIGN).mkdir(parents=True, exist_ok=True)
         (tmp_path / folder / flow.DESIGN / name).write_text(text)
     assert flow.figures(tmp_path) == pytest.approx(
-        {"setup_slack_ns": 96.797, "hold_slack_ns": 0.131318, "violations": 1, "power_uw": 12.5})
+        {"setup_slack_ns": 96.797, "hold_slack_ns": 0.131318, "violations": 1, "power_uw": 12.5,
+         "area_um2": 1564.01})
 
 
 def test_missing_file_fails(tmp_path):
