@@ -124,14 +124,18 @@ schematic-run: all
 
 # MAIN JOB
 CODE ?= 128
+TRIM ?= 0
+GAIN ?= 0
+FINE ?= 0
 
-# The code is checked while the Makefile is read, so that a bad one stops make before
-# anything is built, even under -n. Only the plain decimal spellings of 0 to 255 pass.
-VALID_CODE := $(and $(filter 1,$(words $(CODE))),$(filter $(shell seq 0 255),$(CODE)))
+# The code and the trim words are checked while the Makefile is read, so that a bad one stops
+# make before anything is built, even under -n. Only the plain decimal spellings pass.
+whole_in = $(if $(and $(filter 1,$(words $($(1)))),$(filter $(shell seq -- $(2) $(3)),$($(1)))),,$(error $(1)=$($(1)) is not a whole number from $(2) to $(3)))
 ifneq ($(filter run,$(MAKECMDGOALS)),)
-ifeq ($(VALID_CODE),)
-$(error CODE=$(CODE) is not a whole number from 0 to 255)
-endif
+$(call whole_in,CODE,0,255)
+$(call whole_in,TRIM,-16,15)
+$(call whole_in,GAIN,-64,63)
+$(call whole_in,FINE,0,15)
 endif
 
 # The second reference rail, 0 V to 0.3 V, as a plain decimal number. A quote would end the
@@ -150,7 +154,7 @@ endif
 .PHONY: run
 
 run: all
-	signoff sim signoff/bitrim.toml dc --corner tt --at code=$(CODE) --at vrefl=$(VREFL) --out build/run
+	signoff sim signoff/bitrim.toml dc --corner tt --at code=$(CODE) --at trim=$(TRIM) --at gain=$(GAIN) --at fine=$(FINE) --at vrefl=$(VREFL) --out build/run
 
 # LAYOUT
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

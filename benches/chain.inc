@@ -5,8 +5,11 @@
 .include $ROOT/benches/vrefl.inc
 
 * Defaults, which a deck overrides after its .include
-.param code=128 trim=0 final=-1 change=1 warm=64u
-.param eff={min(max(code + trim, 0), 255)}
+.param code=128 trim=0 gain=0 fine=0 final=-1 change=1 warm=64u
+
+* The modulator's effective code, rounded once with halves up as its arithmetic shift does
+.func effective(code, trim, gain, fine) {min(max(code + trim + floor((gain * (code - 128) + 64 * fine + 512) / 1024), 0), 255)}
+.param eff={effective(code, trim, gain, fine)}
 .param span={vrail - vrefl}
 .param level={vrefl + span * eff / 256}
 .csparam rail={vrail}
@@ -33,7 +36,8 @@ vrst rst_source 0 pwl(0 0 20n 0 21n {vdd})
 rrst rst_source rst_n 1k
 
 * MODULATOR AND MACRO
-xlogic clk rst_n bit_source vddd 0 bitrim_logic code={code} trim={trim} final={final} change={change}
+xlogic clk rst_n bit_source vddd 0 bitrim_logic code={code} trim={trim} gain={gain} fine={fine}
++ final={final} change={change}
 rbit bit_source bit 1k
 cbit bit 0 10f  ; stream wire from the modulator
 xdut vdda vddd 0 vrail vrefl clk bit out bitrim

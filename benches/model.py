@@ -24,6 +24,7 @@ VDD, TEMP, RAIL = BENCH.CORNER_VDD, BENCH.CORNER_TEMP, BENCH.RAIL
 VREFL, LSB = BENCH.VREFL, BENCH.LSB
 MIDDLE = (VREFL + RAIL) / 2
 AGREEMENT_CODES = (40, 96, 128, 160, 216)
+RAIL_ERRORS = {"high": 0.015, "low": -0.015}
 BUFFER_CODES = (24, 64, 128, 192, 232)
 HARMONICS = model.CODES - 1
 
@@ -140,6 +141,8 @@ def main():
 
     # MODEL
     word, inl, inl_code = model.inl_lsb(blocks)
+    three, inl_three, inl_three_code = model.inl_three_lsb(blocks)
+    rails = {name: rail_off(blocks, RAIL * (1 + share)) for name, share in RAIL_ERRORS.items()}
     ripple, ripple_code = model.worst_ripple(blocks.transfer)
 
     # NOISE
@@ -170,6 +173,9 @@ def main():
         "codes": codes,
         "trim_code": word,
         "error_trimmed_lsb": [model.error_lsb(code, word, blocks) for code in codes],
+        "three_words": three,
+        "error_three_lsb": model.error_curve(blocks, codes, three),
+        "rails": rails,
         "ripple_lsb": [model.ripple_lsb(code, 0, blocks.transfer) for code in codes],
         "ripple_code": ripple_code,
         "harmonics_hz": frequencies.tolist(),
@@ -188,6 +194,14 @@ def main():
     print(f"inl_lsb = {abs(inl):.4f}")
     print(f"inl_signed_lsb = {inl:.4f}")
     print(f"inl_code = {inl_code}")
+    print(f"three_trim_code = {three[0]}")
+    print(f"fine_code = {three[1]}")
+    print(f"gain_code = {three[2]}")
+    print(f"inl_three_lsb = {inl_three:.4f}")
+    print(f"inl_three_code = {inl_three_code}")
+    for name, found in rails.items():
+        print(f"rail_{name}_offset_only_lsb = {found['offset_only_lsb']:.4f}")
+        print(f"rail_{name}_three_lsb = {found['three_lsb']:.4f}")
     print(f"agreement_lsb = {abs(agreement):.4f}")
     print(f"agreement_signed_lsb = {agreement:.4f}")
     print(f"agreement_code = {agreement_code}")
@@ -198,6 +212,26 @@ def main():
     print(f"rhigh_noise_share = {share:.4f}")
     print(f"ladder_noise_share = {ladder_share:.4f}")
     print(f"retried_readings = {len(BENCH.RETRIES)}")
+
+
+def rail_off(blocks, rail):
+    """The part on a rail that is off, trimmed against the nominal line from vrefl to RAIL by the
+    offset trim alone and by the three trims: words, worst errors over codes 32 to 224 and the
+    error curves, in LSB of the nominal line."""
+    codes = range(32, 225)
+    line = (VREFL, RAIL)
+    off = blocks.on_rail(rail)
+    word, offset_only, _ = model.inl_lsb(off, codes, line)
+    three, three_lsb, _ = model.inl_three_lsb(off, codes, line)
+    return {
+        "rail": rail,
+        "offset_word": word,
+        "three_words": three,
+        "offset_only_lsb": offset_only,
+        "three_lsb": three_lsb,
+        "offset_only_curve_lsb": model.error_curve(off, codes, (word, 0, 0), line),
+        "three_curve_lsb": model.error_curve(off, codes, three, line),
+    }
 
 
 def chain_ripple_lsb(code):

@@ -3,6 +3,7 @@ import re
 import subprocess
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
@@ -21,6 +22,10 @@ LSB = (RAIL - VREFL) / trim.CODES
 
 TRIM_VDD, TRIM_TEMP = 1.2, 27.0
 VERIFY_CODES = (40, 128, 216)
+WINDOW_CODES = (32, 40, 128, 216, 224)
+GAIN_CODES = (32, 128, 224)
+# The gain trim's row judges a part whose rail is off against the nominal rail's line.
+NOMINAL_RAIL = 0.6
 ENDS = [(vdd, temp) for vdd in (1.08, 1.32) for temp in (0.0, 70.0)]
 
 # A reading is the driver's average into the ladder over at least 4 us of its stream, ending where
@@ -62,6 +67,7 @@ except readings.ReadingError as error:
     raise SystemExit(f"trim: {error}") from None
 RETRIES = []
 DROPS = []
+TAKEN = {}
 
 # The OTA's gate current flows through the whole ladder, so the ladder output sits below the
 # driver's average by that current times the ladder's resistance, and the buffer adds its offset.
@@ -89,11 +95,17 @@ print offset
 ATTEMPTS = (("20n", "gear"), ("10n", "gear"), ("20n", "trap"))
 
 
-def read(code, trim_word, vdd, temp):
+def read(code, trim_word, vdd, temp, gain=0, fine=0):
     """One tester reading: the driver average over its window, less the window's own count of ones
     against the code and the ladder's drop, plus the buffer's own offset."""
-    first = name = f"reading_{code}_{trim_word}_{vdd:g}_{temp:g}"
-    log = simulate(name, code, trim_word, vdd, temp, *ATTEMPTS[0])
+    # The stream, and so the reading, depends on the effective code alone.
+    key = (readings.level(code, trim_word, gain, fine), vdd, temp)
+    if key in TAKEN:
+        return TAKEN[key]
+
+    words = Words(trim_word, fine, gain)
+    first = name = f"reading_{code}_{words.tag}_{vdd:g}_{temp:g}"
+    log = simulate(name, code, words, vdd, temp, *ATTEMPTS[0])
 
     # ngspice stops about one chain run in fifty on a time step below its minimum, just
     # after a d_cosim output event. The same reading on another step limit, and last with
@@ -104,13 +116,14 @@ def read(code, trim_word, vdd, temp):
             break
         RETRIES.append(name)
         name = f"{first}_retry{attempt}"
-        log = simulate(name, code, trim_word, vdd, temp, limit, method)
+        log = simulate(name, code, words, vdd, temp, limit, method)
     try:
         drive = readings.reading(log, temp)
     except readings.ReadingError as error:
         raise SystemExit(f"trim: reading {name}: {error}, see {name}.log") from None
-    drop, offset = buffer(code, trim_word, vdd, temp)
-    return drive - readings.correction(code, trim_word, RAIL - VREFL) - drop + offset
+    drop, offset = buffer(code, trim_word, vdd, temp, gain, fine)
+    TAKEN[key] = drive - readings.correction(code, trim_word, RAIL - VREFL, gain=gain, fine=fine) - drop + offset
+    return TAKEN[key]
 
 
 def ngspice(name, lines):
@@ -124,18 +137,18 @@ def ngspice(name, lines):
     return done.returncode, log
 
 
-def buffer(code, trim_word, vdd, temp):
+def buffer(code, trim_word, vdd, temp, gain=0, fine=0):
     """The ladder's DC drop from the OTA's input current and the buffer's offset, from an
     operating point of the macro with its ladder input held at the reading's level."""
-    name = f"buffer_{code}_{trim_word}_{vdd:g}_{temp:g}"
-    level = VREFL + LSB * readings.level(code, trim_word)
+    name = f"buffer_{code}_{Words(trim_word, fine, gain).tag}_{vdd:g}_{temp:g}"
+    level = VREFL + LSB * readings.level(code, trim_word, gain, fine)
     status, log = ngspice(name, [
         f"BITRIM ladder drop and buffer offset at code {code}, trim {trim_word}, {vdd:g} V, {temp:g} C",
         f".include {HEADER}",
         f".include {NETLIST}",
         f".include {ROOT / 'spice' / 'bitrim.spice'}",
         f".include {ROOT / 'benches' / 'vrefl.inc'}",
-        f".param vdd={vdd} vrefl={VREFL}",
+        f".param vdd={vdd} vrail={RAIL} vrefl={VREFL}",
         f".temp {temp}",
         BUFFER.format(level=level),
     ])
@@ -150,16 +163,17 @@ def buffer(code, trim_word, vdd, temp):
     return drop, offset
 
 
-def simulate(name, code, trim_word, vdd, temp, limit, method="gear"):
+def simulate(name, code, words, vdd, temp, limit, method="gear"):
     """Run one reading deck and return its log."""
-    start, stop = readings.window(code, trim_word)
+    start, stop = readings.window(code, words.trim, gain=words.gain, fine=words.fine)
     status, log = ngspice(name, [
-        f"BITRIM stream path reading at code {code}, trim {trim_word}, {vdd:g} V, {temp:g} C",
+        f"BITRIM stream path reading at code {code}, {words.text}, {vdd:g} V, {temp:g} C",
         f".include {HEADER}",
         "" if method == "gear" else f".option method={method}",
         f".include {NETLIST}",
         STREAM,
-        f".param vdd={vdd} code={code} trim={trim_word} vrefl={VREFL}",
+        f".param vdd={vdd} vrail={RAIL} vrefl={VREFL}",
+        f".param code={code} trim={words.trim} gain={words.gain} fine={words.fine}",
         f".temp {temp}",
         CONTROL.format(start=start, stop=stop, limit=limit),
     ])
@@ -168,53 +182,69 @@ def simulate(name, code, trim_word, vdd, temp, limit, method="gear"):
     return log
 
 
-def trim_part():
-    """The two nominal readings at code 128 and the routine's word from them."""
-    base = read(trim.TRIM_CODE, 0, TRIM_VDD, TRIM_TEMP)
-    probe = read(trim.TRIM_CODE, trim.PROBE_TRIM, TRIM_VDD, TRIM_TEMP)
-    tester = "\n".join([
-        f"rail volts={RAIL:.6g}",
-        f"vrefl volts={VREFL:.6g}",
-        f"reading code={trim.TRIM_CODE} trim=0 volts={base:.9f}",
-        f"reading code={trim.TRIM_CODE} trim={trim.PROBE_TRIM} volts={probe:.9f}",
-        "",
-    ])
+class Words(NamedTuple):
+    trim: int
+    fine: int = 0
+    gain: int = 0
+
+    @property
+    def tag(self):
+        return f"{self.trim}" if self.fine == self.gain == 0 else f"{self.trim}_f{self.fine}_g{self.gain}"
+
+    @property
+    def text(self):
+        return f"trim {self.trim}, fine {self.fine}, gain {self.gain}"
+
+
+def trim_part(gain_probes=False, target=None):
+    """The nominal tester readings, code 128 at trim 0 and +8 and, with the gain probes, codes 32
+    and 224 at gain 0 and +32, and the routine's words from them: the offset trim alone, and with
+    the gain probes the three words chosen together against the target line (low, high)."""
+    probes = [(trim.TRIM_CODE, Words(0)), (trim.TRIM_CODE, Words(trim.PROBE_TRIM))]
+    if gain_probes:
+        probes += [(code, Words(0, gain=gain)) for code in trim.GAIN_CODES for gain in (0, trim.PROBE_GAIN)]
+    found = {probe: read(probe[0], probe[1].trim, TRIM_VDD, TRIM_TEMP, probe[1].gain) for probe in probes}
+
+    lines = [f"rail volts={RAIL:.6g}", f"vrefl volts={VREFL:.6g}"]
+    if target is not None:
+        lines.append(f"target low={target[0]:.6g} high={target[1]:.6g}")
+    for (code, words), volts in found.items():
+        gain = f" gain={words.gain}" if words.gain else ""
+        lines.append(f"reading code={code} trim={words.trim}{gain} volts={volts:.9f}")
+    tester = "\n".join([*lines, ""])
     (RUN / "readings.txt").write_text(tester)
     try:
         word = trim.trim_word(tester, VREFL)
+        chosen = trim.trim_words(tester, VREFL) if gain_probes else None
     except trim.TrimError as error:
         raise SystemExit(f"trim: {error}") from None
-    return base, probe, word
+    base, probe = found[probes[0]], found[probes[1]]
+    return base, probe, word, chosen
 
 
 def error_lsb(volts, code):
     return trim.error_lsb(volts, code, RAIL, VREFL)
 
 
-def main(ends_too=True):
-    base, probe, word = trim_part()
+def main():
+    base, probe, word, _ = trim_part()
 
     # VERIFY AT THE CORNER'S OWN SUPPLY AND TEMPERATURE
-    own = {code: read(code, word, CORNER_VDD, CORNER_TEMP) for code in VERIFY_CODES}
-    verify = readings.worst(error_lsb(volts, code) for code, volts in own.items())
+    verify_lsb = verify(Words(word), VERIFY_CODES, (VREFL, RAIL))
     print(f"trim_code = {word}")
     print(f"untrimmed_lsb = {error_lsb(base, trim.TRIM_CODE):.4f}")
-    print(f"verify_lsb = {verify:.4f}")
+    print(f"verify_lsb = {verify_lsb:.4f}")
 
     # CODE 128 AT THE ENDS
-    if ends_too:
-        ends = {}
-        for vdd, temp in ENDS:
-            same = abs(vdd - CORNER_VDD) < 1e-6 and abs(temp - CORNER_TEMP) < 1e-6
-            ends[(vdd, temp)] = own[trim.TRIM_CODE] if same else read(trim.TRIM_CODE, word, vdd, temp)
-        error = readings.worst(error_lsb(volts, trim.TRIM_CODE) for volts in ends.values())
+    ends = {(vdd, temp): read(trim.TRIM_CODE, word, vdd, temp) for vdd, temp in ENDS}
+    error = readings.worst(error_lsb(volts, trim.TRIM_CODE) for volts in ends.values())
 
-        # The trimmed level at 27 C and 1.2 V lies on the line through the two nominal readings,
-        # whose slope the routine has just checked, so it is computed rather than read again.
-        nominal = base + word * (probe - base) / trim.PROBE_TRIM
-        drift = readings.worst((volts - nominal) / LSB for volts in ends.values())
-        print(f"error_lsb = {error:.4f}")
-        print(f"drift_lsb = {drift:.4f}")
+    # The trimmed level at 27 C and 1.2 V lies on the line through the two nominal readings,
+    # whose slope the routine has just checked, so it is computed rather than read again.
+    nominal = base + word * (probe - base) / trim.PROBE_TRIM
+    drift = readings.worst((volts - nominal) / LSB for volts in ends.values())
+    print(f"error_lsb = {error:.4f}")
+    print(f"drift_lsb = {drift:.4f}")
     print(f"input_drop_lsb = {readings.worst(DROPS):.4f}")
     print(f"retried_readings = {len(RETRIES)}")
 
@@ -228,10 +258,58 @@ def reading_only():
     print(f"retried_readings = {len(RETRIES)}")
 
 
-# The window's row needs the trim and its check at the corner, not the ends of code 128.
-MODES = {(): main, ("reading",): reading_only, ("window",): lambda: main(ends_too=False)}
+def verify(words, codes, line):
+    """The worst error at the codes, read at the corner's own supply and temperature with the
+    words, in LSB of the line (low, high)."""
+    own = {code: read(code, words.trim, CORNER_VDD, CORNER_TEMP, words.gain, words.fine) for code in codes}
+    return readings.worst(trim.error_lsb(volts, code, line[1], line[0]) for code, volts in own.items())
+
+
+def window():
+    """The offset trim and the three trims in the window, each read back at the corner. Codes 40,
+    128 and 216 after the offset trim are the offset trim's own row, and codes 32 and 224 show
+    what the gain trim adds."""
+    base, _, word, chosen = trim_part(gain_probes=True)
+    rails = (VREFL, RAIL)
+    verify_lsb = verify(Words(word), VERIFY_CODES, rails)
+    ends = verify(Words(word), sorted(set(WINDOW_CODES) - set(VERIFY_CODES)), rails)
+    offset_only = readings.worst([verify_lsb, ends])
+    three = Words(chosen.trim, chosen.fine, chosen.gain)
+    trimmed = offset_only if three == Words(word) else verify(three, WINDOW_CODES, rails)
+    print(f"trim_code = {word}")
+    print(f"untrimmed_lsb = {error_lsb(base, trim.TRIM_CODE):.4f}")
+    print(f"verify_lsb = {verify_lsb:.4f}")
+    print(f"offset_only_lsb = {offset_only:.4f}")
+    report_three(three, chosen, trimmed)
+
+
+def gain():
+    """The three trims against the nominal line from vrefl to NOMINAL_RAIL, for a part whose rail
+    is off, each read back at the corner beside the offset trim alone."""
+    line = (VREFL, NOMINAL_RAIL)
+    _, _, word, chosen = trim_part(gain_probes=True, target=line)
+    offset_only = verify(Words(word), GAIN_CODES, line)
+    three = Words(chosen.trim, chosen.fine, chosen.gain)
+    trimmed = offset_only if three == Words(word) else verify(three, GAIN_CODES, line)
+    print(f"trim_code = {word}")
+    print(f"rail_error_pct = {100 * (RAIL / NOMINAL_RAIL - 1):.3f}")
+    print(f"offset_only_lsb = {offset_only:.4f}")
+    report_three(three, chosen, trimmed)
+
+
+def report_three(three, chosen, trimmed):
+    print(f"three_trim_code = {three.trim}")
+    print(f"fine_code = {three.fine}")
+    print(f"gain_code = {three.gain}")
+    print(f"predicted_lsb = {chosen.predicted_lsb:.4f}")
+    print(f"trimmed_lsb = {trimmed:.4f}")
+    print(f"input_drop_lsb = {readings.worst(DROPS):.4f}")
+    print(f"retried_readings = {len(RETRIES)}")
+
+
+MODES = {(): main, ("reading",): reading_only, ("window",): window, ("gain",): gain}
 
 if __name__ == "__main__":
     if tuple(sys.argv[1:]) not in MODES:
-        sys.exit("usage: python3 benches/trim.py [reading | window]")
+        sys.exit("usage: python3 benches/trim.py [reading | window | gain]")
     MODES[tuple(sys.argv[1:])]()

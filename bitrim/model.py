@@ -1,4 +1,5 @@
 """Behavioural model of the BITRIM chain, written as the datasheet's equations."""
+import copy
 import math
 
 import numpy as np
@@ -58,9 +59,9 @@ def strongest_tone_hz(code, trim_word, clock_hz=CLOCK_HZ):
     return float(frequencies[lines[0]])
 
 
-def transitions(code, trim_word):
+def transitions(code, trim_word, gain=0, fine=0):
     """Level changes in one 256-clock period of the stream, taken round the period."""
-    bits = stream(code, trim_word, CODES)
+    bits = stream(code, trim_word, CODES, gain, fine)
     return int(np.count_nonzero(bits != np.roll(bits, 1)))
 
 
@@ -109,18 +110,18 @@ def worst_ripple(transfer, codes=range(32, 225), trim_word=0):
 
 # CODE-DEPENDENT ERROR
 
-def edge_error_v(code, trim_word, rise_s, fall_s, span, clock_s=1 / CLOCK_HZ):
+def edge_error_v(code, trim_word, rise_s, fall_s, span, clock_s=1 / CLOCK_HZ, gain=0, fine=0):
     """A rising output edge later than a falling one shortens every high pulse by the
     difference, so the level falls by the span times it times the pulses in a period."""
-    pulses = transitions(code, trim_word) / 2
+    pulses = transitions(code, trim_word, gain, fine) / 2
     return -span * (rise_s - fall_s) * pulses / (CODES * clock_s)
 
 
-def resistance_error_v(code, trim_word, up_ohm, down_ohm, ladder_ohm, span):
+def resistance_error_v(code, trim_word, up_ohm, down_ohm, ladder_ohm, span, gain=0, fine=0):
     """The ladder's first resistor draws the span times d(1 - d) over its resistance on average
     through the pull-up while the stream is high, and returns it through the pull-down while
     it is low, so the drive's average falls by the difference of their drops."""
-    duty = effective(code, trim_word) / CODES
+    duty = effective(code, trim_word, gain, fine) / CODES
     return -(up_ohm - down_ohm) * span * duty * (1 - duty) / ladder_ohm
 
 
@@ -153,6 +154,15 @@ class Blocks:
         if len(self.ladder_transfer) != len(self.ota_transfer) or len(self.ladder_transfer) == 0:
             raise ModelError("the ladder's and OTA's transfers must cover the same harmonics")
 
+    def on_rail(self, rail):
+        """The same blocks on another rail, with their edges, resistances, drop and offset kept,
+        as for a part whose rail is off its nominal value."""
+        other = copy.copy(self)
+        other.rail = rail
+        if not self.vrefl < rail:
+            raise ModelError(f"the rail {rail} V is not above vrefl {self.vrefl} V")
+        return other
+
     @property
     def span(self):
         return self.rail - self.vrefl
@@ -162,45 +172,81 @@ class Blocks:
         return self.ladder_transfer * self.ota_transfer
 
 
-def output_v(code, trim_word, blocks):
+def output_v(code, trim_word, blocks, gain=0, fine=0):
     """The settled output: vrefl plus the code's share of the span, moved by the driver's edges
     and resistances, less the ladder's drop, plus the buffer's offset at that level."""
-    level = blocks.vrefl + blocks.span * effective(code, trim_word) / CODES
-    drive = (level + edge_error_v(code, trim_word, blocks.rise_s, blocks.fall_s, blocks.span)
+    level = blocks.vrefl + blocks.span * effective(code, trim_word, gain, fine) / CODES
+    drive = (level + edge_error_v(code, trim_word, blocks.rise_s, blocks.fall_s, blocks.span,
+                                  gain=gain, fine=fine)
              + resistance_error_v(code, trim_word, blocks.up_ohm, blocks.down_ohm, blocks.ladder_ohm,
-                                  blocks.span))
+                                  blocks.span, gain, fine))
     drop = np.interp(drive, blocks.levels, blocks.drops)
     offset = np.interp(drive, blocks.levels, blocks.offsets)
     return float(drive - drop + offset)
 
 
-def error_lsb(code, trim_word, blocks):
-    """Output error against the code's ideal level, in LSB of the window."""
-    return trim.error_lsb(output_v(code, trim_word, blocks), code, blocks.rail, blocks.vrefl)
+def error_lsb(code, trim_word, blocks, gain=0, fine=0, line=None):
+    """Output error against the code's ideal level on the line (low, high), by default the
+    window from vrefl to the rail, in LSB of that line."""
+    low, high = (blocks.vrefl, blocks.rail) if line is None else line
+    return trim.error_lsb(output_v(code, trim_word, blocks, gain, fine), code, high, low)
 
 
 # TRIM AND LINEARITY
 
-def trim_word(blocks):
-    """The product trim routine's word, from the model's own readings at code 128 in its window."""
-    tester = "\n".join([
-        f"rail volts={blocks.rail:.9g}",
-        f"vrefl volts={blocks.vrefl:.9g}",
-        f"reading code={trim.TRIM_CODE} trim=0 volts={output_v(trim.TRIM_CODE, 0, blocks):.9f}",
-        f"reading code={trim.TRIM_CODE} trim={trim.PROBE_TRIM} "
-        f"volts={output_v(trim.TRIM_CODE, trim.PROBE_TRIM, blocks):.9f}",
-    ])
-    return trim.trim_word(tester, blocks.vrefl)
+def tester_text(blocks, gain_probes=False, line=None):
+    """The production readings of the model part as a tester writes them: code 128 at trim 0
+    and +8 and, with the gain probes, codes 32 and 224 at gain 0 and +32, with the target line
+    (low, high) when one is given."""
+    probes = [(trim.TRIM_CODE, 0, 0), (trim.TRIM_CODE, trim.PROBE_TRIM, 0)]
+    if gain_probes:
+        probes += [(code, 0, gain) for code in trim.GAIN_CODES for gain in (0, trim.PROBE_GAIN)]
+    lines = [f"rail volts={blocks.rail:.9g}", f"vrefl volts={blocks.vrefl:.9g}"]
+    if line is not None:
+        lines.append(f"target low={line[0]:.9g} high={line[1]:.9g}")
+    for code, trim_word, gain in probes:
+        lines.append(f"reading code={code} trim={trim_word} gain={gain} "
+                     f"volts={output_v(code, trim_word, blocks, gain):.9f}")
+    return "\n".join(lines)
 
 
-def inl_lsb(blocks, codes=range(32, 225)):
-    """The trim word, and the largest error after trim over the codes with its code."""
-    word = trim_word(blocks)
-    errors = [(error_lsb(code, word, blocks), code) for code in codes]
+def trim_word(blocks, line=None):
+    """The product trim routine's offset word, from the model's own readings at code 128."""
+    return trim.trim_word(tester_text(blocks, line=line), blocks.vrefl)
+
+
+def trim_words(blocks, line=None):
+    """The product trim routine's trim, fine and gain words, from the model's own readings."""
+    return trim.trim_words(tester_text(blocks, True, line), blocks.vrefl)
+
+
+def error_curve(blocks, codes, words=(0, 0, 0), line=None):
+    """The error at each code with the words (trim, fine, gain), against the line (low, high)."""
+    trim_word, fine, gain = words
+    return [error_lsb(code, trim_word, blocks, gain, fine, line) for code in codes]
+
+
+def worst_error(blocks, codes, words=(0, 0, 0), line=None):
+    """The largest error over the codes with the words (trim, fine, gain), and its code."""
+    errors = list(zip(error_curve(blocks, codes, words, line), codes))
     if not errors:
         raise ModelError("no codes to judge")
-    error, code = max(errors, key=lambda item: abs(item[0]))
-    return word, error, code
+    return max(errors, key=lambda item: abs(item[0]))
+
+
+def inl_lsb(blocks, codes=range(32, 225), line=None):
+    """The trim word, and the largest error after trim over the codes against the line (low,
+    high), by default the window, with its code."""
+    word = trim_word(blocks, line)
+    return (word, *worst_error(blocks, codes, (word, 0, 0), line))
+
+
+def inl_three_lsb(blocks, codes=range(32, 225), line=None):
+    """The three words, and the largest error after the three trims over the codes against the
+    line (low, high), by default the window, with its code."""
+    chosen = trim_words(blocks, line)
+    words = (chosen.trim, chosen.fine, chosen.gain)
+    return (words, *worst_error(blocks, codes, words, line))
 
 
 # NOISE

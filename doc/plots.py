@@ -84,6 +84,31 @@ def draw_transfer_and_inl(run, path):
     save(figure, path)
 
 
+def gain_trim(run, out):
+    """Error against the nominal line for a rail 1.5% off, after the offset trim alone and after
+    the three trims, from the model at every corner."""
+    models = {corner: curves(run, corner) for corner in CORNERS}
+    figure, panels = plt.subplots(1, 2, figsize=SIZE, sharey=True)
+    for panel, name in zip(panels, ("high", "low")):
+        for corner, model in models.items():
+            try:
+                found = model["rails"][name]
+                codes, rail = np.array(model["codes"]), float(found["rail"])
+                alone, three = np.array(found["offset_only_curve_lsb"]), np.array(found["three_curve_lsb"])
+            except (KeyError, TypeError, ValueError) as error:
+                raise PlotError(f"the {corner} model curves hold no rail {name}: {error!r}") from None
+            if len(alone) != len(codes) or len(three) != len(codes):
+                raise PlotError(f"the {corner} curves for the rail {name} do not cover the codes")
+            panel.plot(codes, alone, "--", color=COLOURS[corner], linewidth=0.8)
+            panel.plot(codes, three, color=COLOURS[corner], label=f"{corner}, gain {found['three_words'][2]}")
+        panel.set_title(f"rail {rail:.3f} V (model)", fontsize=10)
+        panel.set(xlabel="code", ylim=(-2.5, 2.5))
+        panel.axhline(0, color="grey", linewidth=0.5)
+        panel.legend(fontsize=7, title="solid three trims, dashed offset trim", title_fontsize=7)
+    panels[0].set(ylabel="error against 0.6 V line (LSB)")
+    save(figure, out / "gain_trim_error.png")
+
+
 def window_bottom(models):
     """The one vrefl that every corner's curves were made at."""
     try:
@@ -217,7 +242,7 @@ def main():
             spectrum(model, model.get("corner", ""), out / "spectrum.png", path)
             return 0
         if not arguments.window_only:
-            for plot in (transfer_and_inl, ripple, step, bode):
+            for plot in (transfer_and_inl, gain_trim, ripple, step, bode):
                 plot(run, out)
         window_transfer_and_inl(Path(arguments.window), out)
     except PlotError as error:

@@ -26,7 +26,9 @@ def row(found):
     each code, from the figures the model bench prints."""
     try:
         figures = {"trim": int(found["trim_code"]), "inl": found["inl_signed_lsb"],
-                   "inl_code": int(found["inl_code"])}
+                   "inl_code": int(found["inl_code"]),
+                   "words": (int(found["three_trim_code"]), int(found["fine_code"]), int(found["gain_code"])),
+                   "inl_three": found["inl_three_lsb"], "inl_three_code": int(found["inl_three_code"])}
         for code in CODES:
             figures[code] = found[f"model_{code}_lsb"] - found[f"chain_{code}_lsb"]
     except KeyError as missing:
@@ -83,11 +85,13 @@ def main():
              f"The {BENCH} bench at vrefl {WINDOW_VREFL:g} V and at vrefl 0, {CONFIG}, nominal sample,",
              "one signoff sim run a point, two at a time, netlists as configured.",
              "Every figure is in LSB of the window, (0.6 V - vrefl) / 256. The INL is the model's",
-             "worst error after its own trim over codes 32 to 224. Model - chain is the model's",
-             "untrimmed error less the transistor chain's at each code, as the bench prints them.",
+             "worst error after its own offset trim over codes 32 to 224, and inl3 after the three",
+             "trims (trim, fine, gain). Model - chain is the model's untrimmed error less the",
+             "transistor chain's at each code, as the bench prints them.",
              "",
              f"{'corner':<8} {'vrefl_V':>7} {'trim':>4} {'inl_lsb':>8} {'inl_code':>8} "
-             + " ".join(f"{f'diff_{code}':>8}" for code in CODES)]
+             + " ".join(f"{f'diff_{code}':>8}" for code in CODES)
+             + f" {'words':>11} {'inl3_lsb':>8} {'inl3_code':>9}"]
     failed = 0
     for (corner, vrefl), (found, reason) in zip(places, outcomes):
         head = f"{corner:<8} {vrefl:>7g}"
@@ -95,8 +99,10 @@ def main():
             failed += 1
             lines.append(f"{head} failed: {reason}")
             continue
+        words = "/".join(str(word) for word in found["words"])
         lines.append(f"{head} {found['trim']:>4} {found['inl']:>8.4f} {found['inl_code']:>8} "
-                     + " ".join(f"{found[code]:>8.4f}" for code in CODES))
+                     + " ".join(f"{found[code]:>8.4f}" for code in CODES)
+                     + f" {words:>11} {found['inl_three']:>8.4f} {found['inl_three_code']:>9}")
     return table(arguments.output, lines, failed)
 
 

@@ -245,3 +245,47 @@ def test_noise_share_adds_powers():
     assert model.noise_share({"m1": 4e-6, "r1": 3e-6}, {"r1"}) == pytest.approx(9 / 25)
     with pytest.raises(model.ModelError):
         model.noise_share({}, {"r1"})
+
+
+# GAIN TRIM
+
+NOMINAL = (0.0, RAIL)
+
+
+def test_gain_word_moves_codes_about_the_pivot():
+    ideal = blocks()
+    assert model.output_v(224, 0, ideal, gain=32) - model.output_v(224, 0, ideal) == pytest.approx(3 * LSB)
+    assert model.output_v(32, 0, ideal, gain=32) - model.output_v(32, 0, ideal) == pytest.approx(-3 * LSB)
+    assert model.output_v(128, 0, ideal, gain=63) == pytest.approx(model.output_v(128, 0, ideal))
+    assert model.output_v(128, 0, ideal, fine=8) == pytest.approx(129 * LSB)
+
+
+def test_rail_high_needs_the_gain_trim():
+    part = blocks().on_rail(RAIL * 1.015)
+    word, alone, alone_code = model.inl_lsb(part, line=NOMINAL)
+    words, three, _ = model.inl_three_lsb(part, line=NOMINAL)
+    # Code 128 reads 129.92, so trim -2 leaves (32 - 2) x 1.015 - 32 = -1.55 LSB at code 32
+    assert word == -2
+    assert alone == pytest.approx(-1.55, abs=1e-6)
+    assert alone_code == 32
+    assert words[2] < 0
+    assert abs(three) < 0.55
+
+
+def test_routine_predicts_an_exactly_linear_part():
+    part = blocks().on_rail(RAIL * 0.985)
+    chosen = model.trim_words(part, NOMINAL)
+    worst, code = model.worst_error(part, range(32, 225), (chosen.trim, chosen.fine, chosen.gain), NOMINAL)
+    assert worst == pytest.approx(chosen.predicted_lsb, abs=1e-6)
+    assert chosen.gain > 0
+
+
+def test_window_error_curve_in_its_own_lsb():
+    window = blocks(vrefl=VREFL, levels=[VREFL, RAIL])
+    assert model.error_curve(window, [32, 128, 224]) == pytest.approx([0.0, 0.0, 0.0], abs=1e-9)
+    assert model.error_curve(window, [128], (2, 0, 0)) == pytest.approx([2.0])
+
+
+def test_rail_below_vrefl_is_refused():
+    with pytest.raises(model.ModelError):
+        blocks(vrefl=VREFL, levels=[VREFL, RAIL]).on_rail(0.25)

@@ -169,3 +169,36 @@ def test_window_only_from_its_folder(tmp_path, monkeypatch):
     monkeypatch.setattr(sys, "argv", ["plots.py", "--window-only", "--window", str(tmp_path / "none"),
                                       "--out", str(tmp_path)])
     assert plots.main() == 1
+
+
+# GAIN TRIM
+
+def rail_curves(rail, slope):
+    codes = list(range(32, 225))
+    return {"rail": rail, "three_words": [-1, 8, -15], "offset_only_curve_lsb": [slope * (code - 128) for code in codes],
+            "three_curve_lsb": [0.3] * len(codes)}
+
+
+def with_rails(curves):
+    curves["rails"] = {"high": rail_curves(0.609, 0.015), "low": rail_curves(0.591, -0.015)}
+
+
+def test_gain_trim_plot(tmp_path):
+    write_corners(tmp_path, {corner: with_rails for corner in plots.CORNERS})
+    plots.gain_trim(tmp_path, tmp_path)
+    assert (tmp_path / "gain_trim_error.png").stat().st_size > 0
+
+
+@pytest.mark.parametrize("change", [
+    lambda curves: curves.pop("rails"),
+    lambda curves: curves["rails"].pop("low"),
+    lambda curves: curves["rails"]["high"]["three_curve_lsb"].pop(),
+])
+def test_gain_trim_curves_missing_fail(change, tmp_path):
+    def garble(curves):
+        with_rails(curves)
+        change(curves)
+    write_corners(tmp_path, {"tt": with_rails, "ss_cold": garble, "ff_hot": with_rails})
+    with pytest.raises(plots.PlotError):
+        plots.gain_trim(tmp_path, tmp_path)
+    assert not (tmp_path / "gain_trim_error.png").exists()
