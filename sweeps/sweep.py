@@ -14,14 +14,44 @@ def result_head(bench, corner):
     return re.compile(rf"{re.escape(bench)} {re.escape(corner)}(?: [\w.=]+)*: ")
 
 
-def figures(output, bench, corner):
-    """The name=value figures of the one result line that signoff sim prints for a bench and corner."""
+def figures(output, bench, corner, folder=None):
+    """The name=value figures of the one result line that signoff sim prints for a bench and corner.
+    signoff shortens a long line to its first figures and a count of the rest, which are then read
+    from the bench's own log in the run folder."""
     head = result_head(bench, corner)
     lines = [line for line in output.splitlines() if head.match(line)]
     if len(lines) != 1:
         raise PointError(f"expected one result line of {bench} at {corner}, found {len(lines)}")
+    line, more = re.subn(r" and (\d+) more$", "", lines[0])
+    found = shown(line, bench, corner)
+    if not more:
+        return found
+    if folder is None:
+        raise PointError(f"the result line of {bench} at {corner} is shortened and no run folder is given")
+    logged = log_figures(folder, bench)
+    rest = int(re.search(r" and (\d+) more$", lines[0])[1])
+    if len(logged) != len(found) + rest or any(logged.get(name) != value for name, value in found.items()):
+        raise PointError(f"the log of {bench} at {corner} does not hold the figures of its result line")
+    return logged
+
+
+def log_figures(folder, bench):
+    """The name = value lines that a command bench printed, from its one log under the run folder."""
+    logs = sorted(Path(folder).glob(f"spec/{bench}/*/command.log"))
+    if len(logs) != 1:
+        raise PointError(f"expected one log of {bench} under {folder}, found {len(logs)}")
     found = {}
-    for field in lines[0].split(": ", 1)[1].split(","):
+    for name, value in re.findall(rf"(?m)^(\w+) = ({NUMBER})$", logs[0].read_text()):
+        if name in found:
+            raise PointError(f"{logs[0]} gives {name} twice")
+        found[name] = float(value)
+    return found
+
+
+def shown(line, bench, corner):
+    """The figures written out on a result line."""
+    found = {}
+    for field in line.split(": ", 1)[1].split(","):
         field = field.strip()
         if not field:
             continue
@@ -45,7 +75,7 @@ def point(config, bench, corner, out, at=(), extra=()):
     (Path(out) / "sim.log").write_text(output)
     if done.returncode and not rows_missed_only(output, bench, corner):
         raise PointError(f"signoff sim exited with {done.returncode}: {output.strip()[-300:]}")
-    return figures(output, bench, corner)
+    return figures(output, bench, corner, out)
 
 
 def rows_missed_only(output, bench, corner):

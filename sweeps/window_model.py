@@ -14,6 +14,7 @@ BENCH = "model"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 WINDOW_VREFL = 0.3
 CODES = (40, 128, 216)
+RAILS = ("high", "low")
 WORKERS = 2
 
 
@@ -29,6 +30,8 @@ def row(found):
                    "inl_code": int(found["inl_code"]),
                    "words": (int(found["three_trim_code"]), int(found["fine_code"]), int(found["gain_code"])),
                    "inl_three": found["inl_three_lsb"], "inl_three_code": int(found["inl_three_code"])}
+        for rail in RAILS:
+            figures[rail] = (found[f"rail_{rail}_offset_only_lsb"], found[f"rail_{rail}_three_lsb"])
         for code in CODES:
             figures[code] = found[f"model_{code}_lsb"] - found[f"chain_{code}_lsb"]
     except KeyError as missing:
@@ -87,11 +90,14 @@ def main():
              "Every figure is in LSB of the window, (0.6 V - vrefl) / 256. The INL is the model's",
              "worst error after its own offset trim over codes 32 to 224, and inl3 after the three",
              "trims (trim, fine, gain). Model - chain is the model's untrimmed error less the",
-             "transistor chain's at each code, as the bench prints them.",
+             "transistor chain's at each code, as the bench prints them. The last columns are the",
+             "worst error over codes 32 to 224 against the nominal line for the same part on a rail",
+             "1.5% high and 1.5% low, after the offset trim alone and after the three trims.",
              "",
              f"{'corner':<8} {'vrefl_V':>7} {'trim':>4} {'inl_lsb':>8} {'inl_code':>8} "
              + " ".join(f"{f'diff_{code}':>8}" for code in CODES)
-             + f" {'words':>11} {'inl3_lsb':>8} {'inl3_code':>9}"]
+             + f" {'words':>11} {'inl3_lsb':>8} {'inl3_code':>9}"
+             + "".join(f" {f'{rail}_alone':>10} {f'{rail}_three':>10}" for rail in RAILS)]
     failed = 0
     for (corner, vrefl), (found, reason) in zip(places, outcomes):
         head = f"{corner:<8} {vrefl:>7g}"
@@ -102,7 +108,8 @@ def main():
         words = "/".join(str(word) for word in found["words"])
         lines.append(f"{head} {found['trim']:>4} {found['inl']:>8.4f} {found['inl_code']:>8} "
                      + " ".join(f"{found[code]:>8.4f}" for code in CODES)
-                     + f" {words:>11} {found['inl_three']:>8.4f} {found['inl_three_code']:>9}")
+                     + f" {words:>11} {found['inl_three']:>8.4f} {found['inl_three_code']:>9}"
+                     + "".join(f" {found[rail][0]:>10.4f} {found[rail][1]:>10.4f}" for rail in RAILS))
     return table(arguments.output, lines, failed)
 
 

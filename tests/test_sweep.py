@@ -62,3 +62,44 @@ def test_a_failure_that_is_not_a_missed_row_stands():
     assert not sweep.rows_missed_only(MISSED.replace("missed", "met"), "driver_edges", "ss_cold")
     assert not sweep.rows_missed_only("\n".join(MISSED.splitlines()[1:]), "driver_edges", "ss_cold")
     assert not sweep.rows_missed_only(MISSED, "driver_edges", "tt")
+
+
+# SHORTENED RESULT LINES
+
+SHORTENED = "model tt vrefl=0.3: inl_lsb=0.0913, trim_code=0 and 2 more\n"
+LOGGED = "model: reading buffer\ninl_lsb = 0.0913\ntrim_code = 0\ngain_code = -3\nagreement_lsb = 0.0664\n"
+
+
+def bench_log(folder, text, run="tt_vrefl_0.3"):
+    log = folder / "spec" / "model" / run / "command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text(text)
+
+
+def test_shortened_line_reads_the_rest_from_the_log(tmp_path):
+    bench_log(tmp_path, LOGGED)
+    found = sweep.figures(SHORTENED, "model", "tt", tmp_path)
+    assert found == {"inl_lsb": 0.0913, "trim_code": 0.0, "gain_code": -3.0, "agreement_lsb": 0.0664}
+
+
+@pytest.mark.parametrize("text", [
+    LOGGED.replace("inl_lsb = 0.0913", "inl_lsb = 0.0931"),
+    LOGGED.replace("gain_code = -3\n", ""),
+    LOGGED + "extra_lsb = 1\n",
+    LOGGED + "gain_code = -3\n",
+])
+def test_log_that_does_not_match_its_line_fails(tmp_path, text):
+    bench_log(tmp_path, text)
+    with pytest.raises(sweep.PointError):
+        sweep.figures(SHORTENED, "model", "tt", tmp_path)
+
+
+def test_shortened_line_without_its_log_fails(tmp_path):
+    with pytest.raises(sweep.PointError, match="no run folder"):
+        sweep.figures(SHORTENED, "model", "tt")
+    with pytest.raises(sweep.PointError, match="found 0"):
+        sweep.figures(SHORTENED, "model", "tt", tmp_path)
+    bench_log(tmp_path, LOGGED)
+    bench_log(tmp_path, LOGGED, "tt_vrefl_0")
+    with pytest.raises(sweep.PointError, match="found 2"):
+        sweep.figures(SHORTENED, "model", "tt", tmp_path)

@@ -12,7 +12,8 @@ OUTPUT = ("model tt vrefl=0.3: chain_40_lsb=0.0687, model_40_lsb=0.0376, chain_9
           "chain_128_lsb=0.1423, model_128_lsb=0.0787, chain_160_lsb=0.1153, model_160_lsb=0.061, "
           "chain_216_lsb=0.0587, model_216_lsb=0.0321, rise_ns=0.5848, fall_ns=0.6517, trim_code=-1, "
           "inl_lsb=0.0787, inl_signed_lsb=-0.0787, inl_code=128, three_trim_code=-2, fine_code=9, gain_code=-3, "
-          "inl_three_lsb=0.0512, inl_three_code=40, agreement_lsb=0.0636\n"
+          "inl_three_lsb=0.0512, inl_three_code=40, rail_high_offset_only_lsb=-3.1243, rail_high_three_lsb=0.5661, "
+          "rail_low_offset_only_lsb=2.9589, rail_low_three_lsb=-0.5128, agreement_lsb=0.0636\n"
           "row inl, met: 0.0787 LSB (at most 1) at tt vrefl=0.3\n")
 
 
@@ -20,13 +21,14 @@ def test_figures_of_a_window_run():
     found = window_model.row(sweep.figures(OUTPUT, "model", "tt"))
     assert (found["trim"], found["inl"], found["inl_code"]) == (-1, -0.0787, 128)
     assert (found["words"], found["inl_three"], found["inl_three_code"]) == ((-2, 9, -3), 0.0512, 40)
+    assert (found["high"], found["low"]) == ((-3.1243, 0.5661), (2.9589, -0.5128))
     assert found[40] == pytest.approx(-0.0311)
     assert found[128] == pytest.approx(-0.0636)
     assert found[216] == pytest.approx(-0.0266)
 
 
 @pytest.mark.parametrize("name", ["model_128_lsb", "chain_216_lsb", "inl_code", "trim_code", "gain_code",
-                                  "inl_three_lsb"])
+                                  "inl_three_lsb", "rail_low_three_lsb"])
 def test_missing_figure_fails(name):
     found = sweep.figures(OUTPUT, "model", "tt")
     del found[name]
