@@ -379,3 +379,60 @@ Findings on the second reference rail
      - Rows ``window_function`` and ``edge_skew_window`` run with 300 Ohm. ``make window-dc`` at
        tt and vrefl 0.3 V: 0.10 uA at codes 32 and 224 and 0.31 uA at code 128, 30 uV and
        93 uV across 300 Ohm.
+
+Findings on the gain trim
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 24 34
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and the recorded figure
+   * - DR16
+     - With the rail 1.5% high, an integer gain term with the offset word rounded on its own,
+       eff = code + trim + round(g (code - 128) / 256), leaves 0.98 to 1.06 LSB over codes 32 to
+       224 from rounding alone, with nothing left for the analog terms.
+     - Serious
+     - One rounding of a 7-bit gain in 1/1024 of the distance from code 128 and a 4-bit fine
+       offset in 1/16 LSB, chosen together with the trim word.
+     - Row ``gain_trim`` in the whole sign-off run, rail 0.591 V and 0.609 V at every corner:
+       at most 0.525 LSB against the nominal line at codes 32, 128 and 224 (tt, 0.591 V), where
+       the offset trim alone leaves up to 1.560 LSB (row ``gain_offset_only``, ff_hot).
+       ``make window-model``: over codes 32 to 224 the model leaves 0.51 to 0.54 LSB at vrefl 0
+       and 0.51 to 0.57 LSB of the window at 0.3 V after the three trims, against 1.47 to 1.57
+       and 2.94 to 3.14 LSB after the offset trim alone. Known answers in
+       ``tests/test_trim.py``: a rail 1.5% high gets trim -2, fine 2 and gain -15 with a
+       predicted 0.520 LSB.
+   * - DR19
+     - Python's round() takes halves to even and the RTL's shift takes them up, so gain +4 at
+       code 32 differs by 1 LSB between the routine and the modulator.
+     - Lesser
+     - floor((x + 512) / 1024) in the RTL, the routine, the model and the chain decks, and a
+       table of known answers made from the RTL.
+     - ``tests/cases/effective_table.txt``, 357 rows from the modulator in Icarus (63 halfway
+       roundings on both signs, 47 clamps, odd negative gains), with which rounding halves to
+       even disagrees on 31 rows. Unit tests of this revision, run in CI, check the routine's
+       and the model's arithmetic (``tests/test_effective.py``), the chain decks' parameter
+       arithmetic in ngspice (``tests/test_bench_arithmetic.py``) against every row, and the
+       co-simulated subcircuit (``tests/test_logic_cosim.py``) against five of them. The
+       modulator's testbench compares 59 streams clock by clock with the model's (row
+       ``logic_bench``, 0 mismatches), and the planted fault ``gain_unsigned``, the gain
+       multiplied as an unsigned number, is caught there with 856 mismatches.
+   * - DR20
+     - A slope taken from codes 128 and 224 is tilted by the edge tent: 0.107 LSB at code 128
+       and 0.027 LSB at 224 (ff, vrefl 0.3 V) put code 32 off by 0.16 LSB.
+     - Lesser
+     - The routine reads codes 32 and 224, symmetric about the pivot, and predicts the output
+       through the three gain-0 readings with each side's own slope.
+     - Known answers in ``tests/test_trim.py``, from parts of known offset, slope, tent and bow
+       written by ``tests/cases/trim_gain_cases.py`` and solved by its own plain search over
+       all 65,536 words: a part with 3.4 LSB of offset, a 1% slope and a 0.3 LSB tent gets
+       trim -4, fine 9 and gain -11; an odd negative gain (-15); a halfway case where the
+       modulator's rounding gives fine 14 and round() gives fine 15; a doubled, halved and
+       flipped step on each of the three probes, each refused at its line. Row
+       ``window_trim`` in the whole sign-off run at vrefl 0.3 V: at most 0.190 LSB of the
+       window at codes 32, 40, 128, 216 and 224 (ff_hot), with gain and fine kept at 0.

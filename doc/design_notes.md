@@ -99,3 +99,11 @@ Each entry is a failure met while building BITRIM, with its cause and the fix.
 
 - **A charge tolerance of 100 fC moved a reading by 0.05 LSB.** ngspice's time step after each flip-flop edge is set by the charge on the latch nodes, a few fC each, against the default charge tolerance of 10 fC. In profiling copies of the dc deck (8 us, the driver's average from 4 us to 8 us, flip-flop on its schematic, the other cells extracted) a tolerance of 100 fC halved the time points but moved that average by 0.053 LSB at ss_cold, code 129, and 200 fC, 500 fC and 1 pC moved it by 0.064, 0.13 and 0.31 LSB at tt, code 128. At 50 fC the points fell by 40% and the average moved 0.004 LSB at ss_cold and 0.0075 LSB at ff_hot, about as far as the default itself lies from a 2 fC run (0.0076 LSB at ss_cold), so the chain decks used 50 fC for a while. With it the dc bench at tt, code 128 moved from 0.0195 to 0.0210 LSB and the step at ss_cold settled at 179.2 us as before (`signoff sim`, flip-flop on its schematic), but it made chain transients stop (Chain benches above), and the decks are back at the default. Raising the truncation factor trtol from 7 to 20 left every time point where it was.
 - **The step ran 45 us past what it needs.** It ended at 381 us and read its final level over the last stream period of code 32. Code 224 repeats its stream every 8 clocks, so the level is now read over the last 16 us of a run that ends at 336 us, where the slow mode left at ss_cold has decayed to about 0.01 LSB, and the run fails if that level moved over 0.02 LSB from the 16 us before. At ss_cold the two windows agreed within 0.005 LSB and the run took 466 s against 1,220 s in the last clean-clone CI.
+- **The gain trim's runs came with a longer CI.** The first clean-clone `.ci/run` with the gain trim took 1503 s, against 1209 s to 1403 s after the second reference rail, and its spec group's runs added up to 9,372 s against the 9,000 s budget. The six gain runs and the window's added readings are about 580 s of that, and they ended 90 s before the group's last runs (the model's ripple check on transistors, which start once the locked rows' runs are under way), so they did not lengthen the group. The rest came from the machine: a simulated microsecond of the chain took 1.80 s of run time against 1.56 s and 1.67 s, and the locked step, dc and ripple runs, which this work did not change, took 7% to 11% longer. The same trim reading at tt, run alone before and after the co-simulated modulator gained its 11 inputs, took 7.0 s and 7.2 s with the old logic and 6.3 s and 6.7 s with the new, and read the same level. The CI time stays in `signoff/pending`.
+
+## Gain trim
+
+- **The gain term made the modulator four times larger.** The one rounding of the gain and fine words needs the whole signed product of the 7-bit gain and code - 128, and the routed modulator grew from 131 cells and 1,564 um2 to 654 cells and 6,305 um2 (`python3 benches/flow.py`, before and after the change), with the setup slack at the slow corner down from 96.8 ns to 93.1 ns and the hold slack at the fast corner from 0.131 ns to 0.128 ns. An 8-bit form of code - 128, from its top bit inverted, saved almost nothing in a trial synthesis. The flow's power at the typical corner rose from 12.5 uW to 75 uW, because its report gives every input the default switching activity, while in use the code and the three words hold still and the product does not switch. A product formed over a few clocks after each code change would be smaller, but the stream would then lag the code and no longer match the model clock by clock after a change, so the combinational product stays.
+- **The trim's planted fault stopped applying.** `tests/faults/trim_sign_not_extended.patch` was written against the old lines of the effective code, and `git apply` refused it once the gain term was added. It was written again with the same fault, and the logic bench on a patched copy gives 1,270 stream mismatches.
+- **A co-simulated deck with the old input vector runs without a word.** `tests/cases/timestep_stop.sp` holds its own copy of the 15-input `bitrim_logic`. With the 26-input library, d_cosim feeds those 15 inputs to the top bits of the vector and leaves the gain and fine bits at zero, without a warning (a logic-only copy at code 192 gave 192 ones in 256 clocks). A deck that drops or reorders bits is not caught by the simulator, so `tests/test_logic_cosim.py` counts the ones of the project's own subcircuit over 256 clocks at five rows of the RTL's table, with nonzero gain of both signs, fine 8 and both clamps; gain or fine bits reversed, or gain[0] swapped with fine[3], fail one to three of them. The repro deck stays as recorded, since its gain and fine are zero either way, and `make stop-repro` still stops at 4.94006 us.
+- **signoff sim shortens a long result line.** The model bench's new figures (the three words, their INL, and the errors for a rail 1.5% off) took the figures that `make window-model` reads past the 29 that `signoff sim` writes out, which ends its line with "and 8 more", and the sweep failed at every point. A shortened line's other figures are now read from the bench's own log in the run folder, after checking that the log holds every figure the line shows and no other count.
