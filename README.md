@@ -111,7 +111,7 @@ Both build what they need from source (xschem netlists of the leaf cells and the
 
 The project needs ngspice with d_cosim and OSDI, Verilator, xschem, Icarus Verilog, Magic, KLayout, OpenROAD-flow-scripts with Yosys and OpenROAD under `$FLOW_HOME` (default `/opt/orfs/flow`), the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), Python 3 with pytest, numpy, scipy and matplotlib, and `signoff`, the sign-off command installed on this machine. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-A clean-clone `.ci/run` of this revision with an empty HOME, on 8 cores with all five cells drawn, took 1503 s (25 minutes), within the 30 minutes that CI aims at but longer than the 1209 s to 1403 s of the three clean-clone runs after the second reference rail was added. In it the spec group of `signoff run signoff/bitrim.toml` ran for 1261 s from its first run's start to its last run's end, against 1098 s and 1215 s in the first and third of those runs, and its runs add up to 9,372 s against a budget of 9,000 s (about 78 minutes on 2 cores), against 7,696 s and 8,564 s. The gain trim's new runs, the six gain runs and the window's four added readings a corner, add about 580 s of that. They ran beside the model's ripple check on transistors, the group's last three runs, and ended 90 s before it, so they did not lengthen the group. The machine ran the chain slower than in those runs: a simulated microsecond of the chain took 1.80 s of run time over the 15 dc, ripple and step runs (2,544 us), against 1.56 s and 1.67 s, and the step at ff_hot, the longest run, took 596 s against 523 s and 559 s. The same trim reading at tt, run alone on a quiet machine before and after the gain and fine inputs were added to the co-simulated modulator, took 7.0 s and 7.2 s with the old logic and 6.3 s and 6.7 s with the new, and read the same 0.3000665 V. `make run-times` reads these from signoff's logs into `doc/run_times.txt`, which holds every run's start, end and duration in the first run; each bench's share:
+A clean-clone `.ci/run` of this revision with an empty HOME, on 8 cores with all five cells drawn, took 1503 s (25 minutes), within the 30 minutes that CI aims at but longer than the 1209 s to 1403 s of the three clean-clone runs after the second reference rail was added. In it the spec group of `signoff run signoff/bitrim.toml` ran for 1261 s from its first run's start to its last run's end, against 1098 s and 1215 s in the first and third of those runs, and its runs add up to 9,372 s against a budget of 9,000 s (about 78 minutes on 2 cores), against 7,696 s and 8,564 s. The gain trim's new runs, the six gain runs and the window's four added readings a corner, add about 580 s of that. They ran beside the model's ripple check on transistors, the group's last three runs, and ended 90 s before it, so they did not lengthen the group. The machine ran the chain slower than in those runs: a simulated microsecond of the chain took 1.80 s of run time over the 15 dc, ripple and step runs (2,544 us), against 1.56 s and 1.67 s, and the step at ff_hot, the longest run, took 596 s against 523 s and 559 s. The same trim reading at tt, run alone on a quiet machine before and after the gain and fine inputs were added to the co-simulated modulator, took 7.0 s and 7.2 s with the old logic and 6.3 s and 6.7 s with the new, and read the same 0.3000665 V. A second clean-clone run of the same revision, after the records below were written, took 1693 s (28 minutes) with the same figures in every row: its spec group ran for 1419 s with 10,694 s of runs, the longest again the step at ff_hot (674 s), and the chain took 2.07 s a simulated microsecond; the same trim reading alone, right after it, took 7.3 s and 7.7 s. `make run-times` reads these from signoff's logs into `doc/run_times.txt`, which holds every run's start, end and duration in the first run; each bench's share:
 
 | Bench | Runs | Summed | Longest |
 |---|---|---|---|

@@ -51,14 +51,13 @@ The modulator adds the three trim words to the code in one rounding:
 
 The gain word scales the code's distance from code 128 by 1 + gain/1024, from -6.25% to +6.15% in steps of 0.098%, and leaves code 128 where it is. The fine word moves the rounding of the gain term by 1/16 LSB a count. The effective code stays a whole number, so the stream, its tones and the ripple are those of a plain code, and from one code to the next it rises by 0, 1 or 2, never falls. With gain and fine at 0 the modulator is the offset-trimmed one.
 
-The words are found once, at 27 C and 1.2 V and at the vrefl the part will be used at, from six readings of the output:
+The words are found once, at 27 C and 1.2 V and at the vrefl the part will be used at. The tester reads the rail (and vrefl, when raised), and then the output six times with every other word at 0:
 
-1. The rail (and vrefl, when raised) as read.
-2. Code 128 at trim 0 and at trim +8.
-3. Code 32 at gain 0 and at gain +32.
-4. Code 224 at gain 0 and at gain +32.
+1. Code 128 at trim 0 and at trim +8.
+2. Code 32 at gain 0 and at gain +32.
+3. Code 224 at gain 0 and at gain +32.
 
-Every other word is 0 in each reading. The routine checks that trim +8 moved code 128 by 8 LSB and that gain +32 moved code 32 by -3 LSB and code 224 by +3 LSB, each within 10% and in the right direction. It predicts the output at any effective code on the line through the three gain-0 readings, and chooses the trim, fine and gain words that give the smallest predicted worst error over codes 32 to 224 against the target line, by default the line from vrefl to the rail as read. A tester that wants another line, such as the nominal 0.6 V line for a rail that is off, states it. Without the readings at codes 32 and 224 the routine gives the offset trim alone, the trim word that brings code 128 nearest its ideal level, with gain and fine at 0.
+The routine checks that trim +8 moved code 128 by 8 LSB and that gain +32 moved code 32 by -3 LSB and code 224 by +3 LSB, each within 10% and in the right direction. It predicts the output at any effective code on the line through the three gain-0 readings, and chooses the trim, fine and gain words that give the smallest predicted worst error over codes 32 to 224 against the target line, by default the line from vrefl to the rail as read. A tester that wants another line, such as the nominal 0.6 V line for a rail that is off, states it. Without the readings at codes 32 and 224 the routine gives the offset trim alone, the trim word that brings code 128 nearest its ideal level, with gain and fine at 0.
 
 The trim then holds over supply and temperature, at the vrefl it was found at. A word found at vrefl 0 leaves about 3.3 LSB of a 0.3 V window (design review, DR21), so a part is trimmed at the window it will be used at: the tester's file states vrefl, and the routine refuses a file read more than 1 mV from the target's vrefl.
 
@@ -122,7 +121,7 @@ The driver's rise minus fall delay is within 0.1 ns at tt, ss_cold and ff_hot at
 
 ## Gain trim
 
-The gain word corrects a span that is off, for example a rail 1.5% away from 0.6 V against a target line at the nominal rail, which after the offset trim alone leaves about 1.5 LSB at codes 32 and 224. The words change the effective code by whole counts, so the error left after the three trims is the rounding of the best line through whole counts: about half an LSB over codes 32 to 224, where an integer gain term with the offset rounded on its own leaves up to 1.06 LSB (design review, DR16). On the nominal rail the part's own gain error is well below a count, and the routine keeps gain and fine at 0 at every corner, in the window as at vrefl 0.
+The gain word corrects a span that is off, for example a rail 1.5% away from 0.6 V against a target line at the nominal rail, which after the offset trim alone leaves about 1.5 LSB at codes 32 and 224. The words change the effective code by whole counts, so the error left after the three trims is the rounding of the best line through whole counts: about half an LSB over codes 32 to 224, where an integer gain term with the offset rounded on its own leaves up to 1.06 LSB (design review, DR16). On the nominal rail the routine keeps gain and fine at 0 at every corner, in the window as at vrefl 0 (`make window-model`, and the window runs of the sign-off run), because no word moves the error it predicts, which is then set by the offset's fraction of a count.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|

@@ -99,7 +99,7 @@ Each entry is a failure met while building BITRIM, with its cause and the fix.
 
 - **A charge tolerance of 100 fC moved a reading by 0.05 LSB.** ngspice's time step after each flip-flop edge is set by the charge on the latch nodes, a few fC each, against the default charge tolerance of 10 fC. In profiling copies of the dc deck (8 us, the driver's average from 4 us to 8 us, flip-flop on its schematic, the other cells extracted) a tolerance of 100 fC halved the time points but moved that average by 0.053 LSB at ss_cold, code 129, and 200 fC, 500 fC and 1 pC moved it by 0.064, 0.13 and 0.31 LSB at tt, code 128. At 50 fC the points fell by 40% and the average moved 0.004 LSB at ss_cold and 0.0075 LSB at ff_hot, about as far as the default itself lies from a 2 fC run (0.0076 LSB at ss_cold), so the chain decks used 50 fC for a while. With it the dc bench at tt, code 128 moved from 0.0195 to 0.0210 LSB and the step at ss_cold settled at 179.2 us as before (`signoff sim`, flip-flop on its schematic), but it made chain transients stop (Chain benches above), and the decks are back at the default. Raising the truncation factor trtol from 7 to 20 left every time point where it was.
 - **The step ran 45 us past what it needs.** It ended at 381 us and read its final level over the last stream period of code 32. Code 224 repeats its stream every 8 clocks, so the level is now read over the last 16 us of a run that ends at 336 us, where the slow mode left at ss_cold has decayed to about 0.01 LSB, and the run fails if that level moved over 0.02 LSB from the 16 us before. At ss_cold the two windows agreed within 0.005 LSB and the run took 466 s against 1,220 s in the last clean-clone CI.
-- **The gain trim's runs came with a longer CI.** The first clean-clone `.ci/run` with the gain trim took 1503 s, against 1209 s to 1403 s after the second reference rail, and its spec group's runs added up to 9,372 s against the 9,000 s budget. The six gain runs and the window's added readings are about 580 s of that, and they ended 90 s before the group's last runs (the model's ripple check on transistors, which start once the locked rows' runs are under way), so they did not lengthen the group. The rest came from the machine: a simulated microsecond of the chain took 1.80 s of run time against 1.56 s and 1.67 s, and the locked step, dc and ripple runs, which this work did not change, took 7% to 11% longer. The same trim reading at tt, run alone before and after the co-simulated modulator gained its 11 inputs, took 7.0 s and 7.2 s with the old logic and 6.3 s and 6.7 s with the new, and read the same level. The CI time stays in `signoff/pending`.
+- **The gain trim's runs came with a longer CI.** The first clean-clone `.ci/run` with the gain trim took 1503 s, against 1209 s to 1403 s after the second reference rail, and its spec group's runs added up to 9,372 s against the 9,000 s budget. The six gain runs and the window's added readings are about 580 s of that, and they ended 90 s before the group's last runs (the model's ripple check on transistors, which start once the locked rows' runs are under way), so they did not lengthen the group. The rest came from the machine: a simulated microsecond of the chain took 1.80 s of run time against 1.56 s and 1.67 s, and the locked step, dc and ripple runs, which this work did not change, took 7% to 11% longer. The same trim reading at tt, run alone before and after the co-simulated modulator gained its 11 inputs, took 7.0 s and 7.2 s with the old logic and 6.3 s and 6.7 s with the new, and read the same level. A second clean-clone run took 1693 s with the same figures, at 2.07 s a simulated microsecond, and the same reading alone took 7.3 s and 7.7 s just after it, so the machine itself had slowed. The CI time stays in `signoff/pending`.
 
 ## Gain trim
 
