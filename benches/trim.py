@@ -200,25 +200,16 @@ def trim_part(gain_probes=False, target=None):
     """The nominal tester readings, code 128 at trim 0 and +8 and, with the gain probes, codes 32
     and 224 at gain 0 and +32, and the routine's words from them: the offset trim alone, and with
     the gain probes the three words chosen together against the target line (low, high)."""
-    probes = [(trim.TRIM_CODE, Words(0)), (trim.TRIM_CODE, Words(trim.PROBE_TRIM))]
-    if gain_probes:
-        probes += [(code, Words(0, gain=gain)) for code in trim.GAIN_CODES for gain in (0, trim.PROBE_GAIN)]
-    found = {probe: read(probe[0], probe[1].trim, TRIM_VDD, TRIM_TEMP, probe[1].gain) for probe in probes}
-
-    lines = [f"rail volts={RAIL:.6g}", f"vrefl volts={VREFL:.6g}"]
-    if target is not None:
-        lines.append(f"target low={target[0]:.6g} high={target[1]:.6g}")
-    for (code, words), volts in found.items():
-        gain = f" gain={words.gain}" if words.gain else ""
-        lines.append(f"reading code={code} trim={words.trim}{gain} volts={volts:.9f}")
-    tester = "\n".join([*lines, ""])
+    keys = trim.PRODUCTION if gain_probes else trim.OFFSET_PROBE
+    found = {key: read(key[0], key[1], TRIM_VDD, TRIM_TEMP, key[2], key[3]) for key in keys}
+    tester = trim.tester_text(RAIL, VREFL, found, target)
     (RUN / "readings.txt").write_text(tester)
     try:
         word = trim.trim_word(tester, VREFL)
         chosen = trim.trim_words(tester, VREFL) if gain_probes else None
     except trim.TrimError as error:
         raise SystemExit(f"trim: {error}") from None
-    base, probe = found[probes[0]], found[probes[1]]
+    base, probe = (found[key] for key in trim.OFFSET_PROBE)
     return base, probe, word, chosen
 
 
@@ -275,7 +266,7 @@ def window():
     ends = verify(Words(word), sorted(set(WINDOW_CODES) - set(VERIFY_CODES)), rails)
     offset_only = readings.worst([verify_lsb, ends])
     three = Words(chosen.trim, chosen.fine, chosen.gain)
-    trimmed = offset_only if three == Words(word) else verify(three, WINDOW_CODES, rails)
+    trimmed = verify(three, WINDOW_CODES, rails)
     print(f"trim_code = {word}")
     print(f"untrimmed_lsb = {error_lsb(base, trim.TRIM_CODE):.4f}")
     print(f"verify_lsb = {verify_lsb:.4f}")
@@ -290,7 +281,7 @@ def gain():
     _, _, word, chosen = trim_part(gain_probes=True, target=line)
     offset_only = verify(Words(word), GAIN_CODES, line)
     three = Words(chosen.trim, chosen.fine, chosen.gain)
-    trimmed = offset_only if three == Words(word) else verify(three, GAIN_CODES, line)
+    trimmed = verify(three, GAIN_CODES, line)
     print(f"trim_code = {word}")
     print(f"rail_error_pct = {100 * (RAIL / NOMINAL_RAIL - 1):.3f}")
     print(f"offset_only_lsb = {offset_only:.4f}")

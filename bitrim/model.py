@@ -198,16 +198,9 @@ def tester_text(blocks, gain_probes=False, line=None):
     """The production readings of the model part as a tester writes them: code 128 at trim 0
     and +8 and, with the gain probes, codes 32 and 224 at gain 0 and +32, with the target line
     (low, high) when one is given."""
-    probes = [(trim.TRIM_CODE, 0, 0), (trim.TRIM_CODE, trim.PROBE_TRIM, 0)]
-    if gain_probes:
-        probes += [(code, 0, gain) for code in trim.GAIN_CODES for gain in (0, trim.PROBE_GAIN)]
-    lines = [f"rail volts={blocks.rail:.9g}", f"vrefl volts={blocks.vrefl:.9g}"]
-    if line is not None:
-        lines.append(f"target low={line[0]:.9g} high={line[1]:.9g}")
-    for code, trim_word, gain in probes:
-        lines.append(f"reading code={code} trim={trim_word} gain={gain} "
-                     f"volts={output_v(code, trim_word, blocks, gain):.9f}")
-    return "\n".join(lines)
+    keys = trim.PRODUCTION if gain_probes else trim.OFFSET_PROBE
+    volts = {key: output_v(key[0], key[1], blocks, key[2], key[3]) for key in keys}
+    return trim.tester_text(blocks.rail, blocks.vrefl, volts, line)
 
 
 def trim_word(blocks, line=None):

@@ -155,6 +155,18 @@ def describe(key):
     return " ".join(words)
 
 
+def tester_text(rail, vrefl, volts, target=None):
+    """A readings file as a tester writes it: the rail, vrefl, the target line (low, high) when
+    one is given, and a reading for each (code, trim, gain, fine) key, gain and fine only when set."""
+    lines = [f"rail volts={rail:.9g}", f"vrefl volts={vrefl:.9g}"]
+    if target is not None:
+        lines.append(f"target low={target[0]:.9g} high={target[1]:.9g}")
+    for (code, trim_word, gain, fine), value in volts.items():
+        words = f"code={code} trim={trim_word}" + (f" gain={gain}" if gain else "") + (f" fine={fine}" if fine else "")
+        lines.append(f"reading {words} volts={value:.9f}")
+    return "\n".join([*lines, ""])
+
+
 def last_line(text):
     return (text[:-1] if text.endswith("\n") else text).count("\n") + 1
 
@@ -216,6 +228,7 @@ def error_lsb(volts, code, rail, vrefl=0.0):
 # probe trim, then each gain code at gain 0 and the probe gain. Every other word is 0.
 OFFSET_PROBE = ((TRIM_CODE, 0, 0, 0), (TRIM_CODE, PROBE_TRIM, 0, 0))
 GAIN_PROBES = tuple(((code, 0, 0, 0), (code, 0, PROBE_GAIN, 0)) for code in GAIN_CODES)
+PRODUCTION = OFFSET_PROBE + tuple(key for pair in GAIN_PROBES for key in pair)
 TRIMS = np.arange(TRIM_MIN, TRIM_MAX + 1)
 GAINS = np.arange(GAIN_MIN, GAIN_MAX + 1)
 FINES = np.arange(FINE_MIN, FINE_MAX + 1)

@@ -22,14 +22,14 @@ def figures(output, bench, corner, folder=None):
     lines = [line for line in output.splitlines() if head.match(line)]
     if len(lines) != 1:
         raise PointError(f"expected one result line of {bench} at {corner}, found {len(lines)}")
-    line, more = re.subn(r" and (\d+) more$", "", lines[0])
-    found = shown(line, bench, corner)
-    if not more:
+    shortened = re.search(r" and (\d+) more$", lines[0])
+    found = shown(lines[0][:shortened.start()] if shortened else lines[0], bench, corner)
+    if not shortened:
         return found
     if folder is None:
         raise PointError(f"the result line of {bench} at {corner} is shortened and no run folder is given")
     logged = log_figures(folder, bench)
-    rest = int(re.search(r" and (\d+) more$", lines[0])[1])
+    rest = int(shortened[1])
     if len(logged) != len(found) + rest or any(logged.get(name) != value for name, value in found.items()):
         raise PointError(f"the log of {bench} at {corner} does not hold the figures of its result line")
     return logged

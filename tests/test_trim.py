@@ -432,3 +432,16 @@ def linear_part(offset):
     (-1.4, 0, 8, -0.4), (-2.4, 1, 8, -0.4)])
 def test_linear_part_is_left_with_its_quantisation(offset, word, fine, error):
     assert trim.trim_words(linear_part(offset)) == pytest.approx((word, fine, 0, error, 32), abs=1e-9)
+
+
+# WRITER
+
+def test_written_readings_parse_back():
+    volts = {key: 0.3 + 0.001 * number for number, key in enumerate(trim.PRODUCTION)}
+    text = trim.tester_text(0.609, 0.0, volts, (0.0, 0.6))
+    assert "reading code=128 trim=8 volts=" in text and "gain=0" not in text
+    found = trim.parse(text)
+    assert (found.rail, found.vrefl, found.target) == (0.609, 0.0, (0.0, 0.6))
+    assert found.volts == pytest.approx(volts)
+    assert trim.trim_words(trim.tester_text(0.6, 0.0, {key: 0.6 * trim.effective(*key) / 256
+                                                        for key in trim.PRODUCTION}))[:3] == (0, 0, 0)
