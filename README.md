@@ -14,7 +14,7 @@ clk 8 MHz ─────────┴─────────────�
 
 ## Results
 
-Two whole runs give the figures below. **Extracted** is `signoff run signoff/bitrim.toml` in a clean clone's `.ci/run` of this revision: all five analog cells (flip-flop, driver, ladder, OTA and bias) are simulated from the netlists that signoff extracts from their drawn layouts. **Schematic** is `make schematic-run` of the same revision, the same benches and limits with every cell on its xschem schematic (recorded in `doc/schematic_run.txt`); it ends SIGNOFF FAIL, for the reasons in notes [1], [3] and [4]. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, slow resistors and capacitors) and ff_hot (1.32 V, 70 C, fast resistors and capacitors). vrefl is fed through 300 Ohm, at vss unless a row names 0.3 V, and the window's rows are in LSB of the window, 1.17 mV.
+Two whole runs give the figures below. **Extracted** is `signoff run signoff/bitrim.toml` in a clean clone's `.ci/run` of this revision: all five analog cells (flip-flop, driver, ladder, OTA and bias) are simulated from the netlists that signoff extracts from their drawn layouts. **Schematic** is `make schematic-run` of the same revision, the same benches and limits with every cell on its xschem schematic (recorded in `doc/schematic_run.txt`); it ends SIGNOFF FAIL, for the reasons in notes [1], [3] and [4]. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, slow resistors and capacitors) and ff_hot (1.32 V, 70 C, fast resistors and capacitors). vrefl is fed through 300 Ohm, at vss unless a row names 0.3 V, and vrail from an ideal source, as the accuracy and skew figures need (through a series resistance the rail sags at each driver edge and they are exceeded); the window's rows are in LSB of the window, 1.17 mV.
 
 | Row | Limit | Schematic | Extracted | Where (extracted) |
 |---|---|---|---|---|
@@ -22,7 +22,7 @@ Two whole runs give the figures below. **Extracted** is `signoff run signoff/bit
 | Worst error at codes 40, 128 and 216 after trim | within 1 LSB | 0.125 LSB | 0.105 LSB | ff_hot |
 | Error at code 128 after trim, 1.08 V and 1.32 V at 0 C and 70 C, 10 mismatch samples | within 1 LSB | no value [1] | 0.547 LSB | tt, sample 10 |
 | Change of trimmed code 128 to the worst end, 3 sigma over mismatch (project row) | within 0.5 LSB | no value [1] | 0.141 LSB | ss_cold |
-| Error at code 128 before trim, 3 sigma (reported) | none | no value [1] | -1.83 LSB | ss_cold |
+| Error at code 128 before trim, range of 10 mismatch samples a corner, not 3 sigma; ten samples understate this spread (reported) | none | no value [1] | -0.786 to 0.913 LSB | ss_cold sample 7, ff_hot sample 2 |
 | Ripple peak to peak at codes 33, 129 and 223 | at most 0.5 LSB | 0.286 LSB | 0.273 LSB | ff_hot, code 129 |
 | Settling from code 32 to code 224 within 1 LSB | at most 300 us | 177 us | 179 us | ss_cold |
 | OTA phase margin with 20 pF at 75, 300 and 525 mV | at least 55 deg | 77.4 deg | 75.8 deg | ff_hot, 300 mV |

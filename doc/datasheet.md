@@ -18,7 +18,7 @@ clk 8 MHz ─────────┴─────────────�
 |---|---|---|
 | vdda | supply | OTA and bias supply, 1.08 V to 1.32 V |
 | vddd | supply | modulator and flip-flop supply, 1.08 V to 1.32 V |
-| vrail | supply | reference rail, 0.6 V; it feeds the driver, so its accuracy is the output's |
+| vrail | supply | reference rail, 0.6 V, from an ideal source in every figure here; it feeds the driver, so its accuracy is the output's |
 | vrefl | supply | second reference rail, the bottom of the span, 0 V to 0.3 V; tie to vss for code/256 of vrail. It sinks the driver's current, 0.10 uA at codes 32 and 224 and 0.31 uA at code 128 (tt, 0.3 V, `make window-dc`), so its source impedance must be at most 300 Ohm |
 | vss | ground | common ground |
 | clk | input | 8 MHz clock; the modulator steps on the rising edge and the flip-flop samples on the falling edge |
@@ -37,11 +37,14 @@ clk 8 MHz ─────────┴─────────────�
 | Rail vrail | | 0.6 | | V |
 | Second rail vrefl | 0 | | 0.3 | V |
 | Source impedance of vrefl | | | 300 | Ohm |
+| Source impedance of vrail | | | 0, ideal source | Ohm |
 | Temperature | 0 | 27 | 70 | C |
 | Clock | | 8 | | MHz |
 | Load capacitance | | 20 | | pF |
 
 The corners are tt (1.2 V, 27 C, typical devices), ss_cold (1.08 V, 0 C, slow MOS with the high-resistance, high-capacitance passives) and ff_hot (1.32 V, 70 C, fast MOS with the low-resistance, low-capacitance passives). 1 LSB is (vrail - vrefl)/256: 2.34 mV with vrefl at vss and 1.17 mV in a 0.3 V window.
+
+Every figure is for vrail fed from an ideal source. Through a series resistance, such as the 300 Ohm allowed for vrefl, the rail sags at each driver edge, and the output error after trim, the rise minus fall delay and the INL given here are exceeded.
 
 ## Trim
 
@@ -71,7 +74,7 @@ Every figure comes from one `signoff run signoff/bitrim.toml` in a clean clone's
 | Output error after trim | codes 40, 128, 216 at each corner's own supply and temperature | -0.067 | 0.039 | 0.105 | LSB | extracted |
 | Error at code 128 after trim | 1.08 V and 1.32 V at 0 C and 70 C, 10 mismatch samples a corner | -0.530 | | 0.547 | LSB | extracted |
 | Change of trimmed code 128 to the worst supply and temperature end | 3 sigma over 10 mismatch samples | | | 0.141 | LSB | extracted |
-| Error at code 128 before trim | 3 sigma over 10 mismatch samples | -1.83 | | 1.57 | LSB | extracted |
+| Error at code 128 before trim | 27 C and 1.2 V, range of the 10 mismatch samples a corner, not 3 sigma; ten samples understate this spread | -0.786 | | 0.913 | LSB | extracted |
 | INL after trim | codes 32 to 224 | | 0.013 | 0.088 | LSB | model |
 | Model against transistors | codes 40, 96, 128, 160, 216 | | 0.029 | 0.047 | LSB | model and extracted |
 | Ripple, peak to peak | codes 33, 129, 223 | 0.005 | 0.068 | 0.273 | LSB | extracted |
